@@ -1,0 +1,72 @@
+"""DC transfer of the whole converter on transistors"""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from mossplit import converter, linearity  # noqa: E402
+
+TEST_CODES = 17
+PROBES_PER_END = 6
+BRACKET_LSB = 12
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"]
+                for name in ("header", "netlist", "dir", "vdd", "vref", "corner")}
+    except KeyError as missing:
+        sys.exit(f"dc: {missing} is not set; run this bench through signoff")
+
+
+def main():
+    env = environment()
+    vdd = float(env["vdd"])
+    vref = float(env["vref"])
+    lsb = linearity.lsb_volts(vref)
+    runner = converter.Runner(env["dir"], env["header"], env["netlist"], ROOT, vdd, vref)
+
+    # find both end transitions to 1/8 LSB, one search a process
+    # The top-node parasitic attenuates the DAC but not the input, so the
+    # transitions sit about 1.7 % inside their ideal places.
+    first, last = linearity.ideal_transitions(vref)
+    expected_gain = 1.017
+    brackets = {
+        1: (first / expected_gain - BRACKET_LSB * lsb / 2, first / expected_gain + BRACKET_LSB * lsb / 2),
+        linearity.LAST_CODE: (last / expected_gain - BRACKET_LSB * lsb / 2, last / expected_gain + BRACKET_LSB * lsb / 2),
+    }
+    print(f"dc {env['corner']}: searching the end transitions", file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {target: pool.submit(linearity.search_transitions, runner.convert,
+                                    {target: bracket}, lsb / 8, PROBES_PER_END)
+                for target, bracket in brackets.items()}
+        found = {target: job.result()[target] for target, job in jobs.items()}
+    line = linearity.EndpointLine(found[1], found[linearity.LAST_CODE], vref)
+    print(f"dc {env['corner']}: transitions at {line.first:.6f} and {line.last:.6f} V", file=sys.stderr)
+
+    # convert two inputs around each test code's centre
+    codes = linearity.spread_codes(TEST_CODES)
+    placed = linearity.placed_inputs(line, codes)
+    halves = [placed[: len(placed) // 2], placed[len(placed) // 2:]]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda part: runner.convert([v for _, v in part]), halves))
+    outputs = results[0] + results[1]
+    for (code, value), out in zip(placed, outputs):
+        print(f"dc {env['corner']}: {value * 1e3:+10.4f} mV -> {out:4d} (centre {code})", file=sys.stderr)
+
+    # report
+    print(f"inl_lsb = {linearity.inl_figure(placed, outputs)}")
+    print(f"offset_lsb = {line.offset_lsb():.4f}")
+    print(f"gain_error_lsb = {line.gain_error_lsb():.4f}")
+    print(f"mid_min_v = {runner.mid_range[0]:.4f}")
+    print(f"mid_max_v = {runner.mid_range[1]:.4f}")
+    print(f"frames = {runner.frames}")
+    print(f"cpu_s = {runner.cpu_seconds:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed against the requirements before any block was designed, and again later from the plan and the specification alone (the S findings). Each row gives the failing case, the fix that was taken, and the bench or run that covers it now. Where the covering part is not built yet, the row names the test planned for it, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - With the bridge nodes sampled to the input, mid_n falls to -0.55 V and mid_p rises to 2.29 V at +1.14 V. The off mid switch then conducts and its junction forward-biases, an error of 2 to 8 LSB.
+     - mid_p is reset to vss and mid_n to vref during track through a minimum transmission gate, and no input reaches either node.
+     - ``dc`` prints ``dc.mid_min_v`` and ``dc.mid_max_v`` at every corner. The full-range run at both 125 C corners is still to be recorded.
+   * - R2
+     - high
+     - A preamp gain of 8 needs a pair of 50 to 230 um, whose gate charge pushes the top node past its budget and pulls full scale inside the ±1.14 V test points.
+     - Gain 4 to 6 from a small lvt pair, 6 x 6 um units, and a 45 fF top-node budget.
+     - ``preamp`` prints ``preamp.qin_ff`` (own row ``preamp_input_charge``, at most 25 fF). ``dc`` prints the gain error.
+   * - R3
+     - high
+     - A model that takes its top-node capacitance from the array alone misses 30 fF or more of switch and preamp charge, about 9 LSB at the ends.
+     - The model takes the top node's charge against voltage from a block run of array, switch and preamp.
+     - Planned: ``dc.model_error_lsb`` at every corner, and a unit test that a linear Q(V) gives the ideal transfer. The model is not built yet.
+   * - R4
+     - medium
+     - A line through two raw end codes gives 0.6 to 1.25 LSB of apparent INL on a near-ideal array.
+     - The end transitions are found to 1/8 LSB, the endpoint line goes through them, and the test inputs sit on that line.
+     - ``tests/test_linearity.py`` (known transfers) and the ``dc`` bench.
+   * - R5
+     - medium
+     - At ss, -40 C and 0.65 V common mode the lvt pair's sources sit near 1.39 V, leaving too little for a tail with 0.15 V of saturation voltage.
+     - n-well on the common source, tail sized for 0.1 V or less (40/1 gives 0.092 V).
+     - ``preamp`` prints ``preamp.tail_margin_mv`` (own row ``preamp_tail_margin``, at least 50 mV at ss_1v62_m40C).
+   * - R6
+     - medium
+     - An asynchronous clear cuts a valid strobe to a runt, and a pd late in a frame lets valid strobe a code decided with the analog off.
+     - pd_a is pd AND its synchronised copy. Assertion lands on the clock edge that aborts the frame, an aborted frame never strobes, and code and valid are never cleared by pd.
+     - ``wake`` rejects any valid code more than 1 LSB from the settled one. Planned: the logic bench drives pd at 10 ns after valid and in cycle 13.
+   * - R7
+     - medium
+     - The kit has no standard-cell Liberty above 100 C, so a library sum would be mislabelled or low at 125 C.
+     - The logic's power-down current is taken from its kit-cell netlist on transistors at ff_1v98_125C. The Liberty sum at ff_100C_1v95 is to be printed by the flow bench, labelled with that corner.
+     - ``pd`` prints ``pd.logic_ua``. Planned: the flow bench prints the Liberty sum.
+   * - R8
+     - medium
+     - A transistor frame costs 10 to 25 s of CPU, so the whole check can exceed the CI time.
+     - The dc bench reuses its own inputs for the model comparison, the power bench runs two frames after one awake frame, and faults aim at short benches.
+     - The CPU table in ``doc/ci_time.rst``.
+   * - S1
+     - high
+     - If the clock stops as pd rises, the synchronised copy never rises and pd_a stays low, so the analog draws about 10 uA for the whole sleep. The same happens at power-up with pd high if the synchroniser resets to 0.
+     - The synchroniser resets to 1, and clk must run for three cycles after pd rises (a rule of the clk port).
+     - ``pd`` stops the clock three cycles after pd rises and checks that pd_a is high at the end of the sleep.
+   * - S2
+     - medium
+     - With no level for track in sleep, a controller parked in track lets the boost capacitor leak down, and the first sample after a long sleep is taken with too little gate drive.
+     - track is low in power-down and in reset, so the boost capacitor is held charged and refreshed before the first frame.
+     - ``wake`` starts the top and mid nodes at 0 V. ``bootstrap`` prints the error of a first sample with the boost capacitor discharged.
+   * - S3
+     - medium
+     - A beta multiplier stuck at zero current counts as settled, so ``startup.settle_us`` can pass on a dead bias.
+     - The figure is printed only if the final current of both the pd release and the supply ramp lies between 2.5 and 10 uA.
+     - ``startup``, and the planted fault ``bias_no_startup``.
+   * - S4
+     - medium
+     - Inputs at code centres read a transfer that is 1.4 LSB high as exactly 1 LSB.
+     - Each test code gets two inputs, 3/8 LSB either side of its centre, and the figure is the largest distance of either code from the centre's code.
+     - ``tests/test_linearity.py`` checks that a 1.4 LSB bump reads 2 and a 0.9 LSB bump reads 1. The model comparison is to use the same inputs.
