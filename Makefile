@@ -36,6 +36,7 @@ build/sizing/tables.done: sizing/gmid.py
 	touch $@
 
 test:
+	$(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 # the converter at one corner, printing its codes

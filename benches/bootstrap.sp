@@ -2,14 +2,14 @@ bootstrap switch bench
 
 vdd avdd 0 {vdd}
 
-* top-node load of one side, the switch adds its own junction
+* Top node of one side without the switch (array, wiring, preamp input)
 .subckt topload top
 xarray top 0 sky130_fd_pr__cap_mim_m3_1 w=34.64 l=34.64
 cwire top 0 15f
 cpreamp top 0 25f
 .ends topload
 
-* on-resistance and stress, seven cycles at 1.2 1.2 0.9 0.6 0.3 0 0 V
+* Cycle at 1.2 1.2 0.9 0.6 0.3 0 0 V with 50 uA pulled through in each track
 vcyctrk cyctrk0 0 pulse(0 {vdd} 0.25u 100p 100p 625n 2u)
 rcyctrk cyctrk0 cyctrk 1k
 vcycin cycin0 0 pwl(0 1.2 3.75u 1.2 3.76u 0.9 5.75u 0.9 5.76u 0.6 7.75u 0.6 7.76u 0.3 9.75u 0.3 9.76u 0 14u 0)
@@ -19,7 +19,7 @@ xcyc avdd 0 cyctrk cycin cycout bootstrap
 xcycload cycout topload
 .ic v(cycout)=1.2
 
-* acquisition of a full-scale step during track
+* Step the input by 1.2 V during track
 vsettrk settrk0 0 pulse(0 {vdd} 0.25u 100p 100p 625n 2u)
 rsettrk settrk0 settrk 1k
 vsetin setin0 0 pwl(0 0 0.45u 0 0.4501u 1.2)
@@ -27,7 +27,7 @@ rsetin setin0 setin 100
 xset avdd 0 settrk setin setout bootstrap
 xsetload setout topload
 
-* first track after sleep, boost capacitor and floating nodes discharged
+* Start from a discharged boost capacitor and internal nodes, one clock of hold
 vfsttrk fsttrk0 0 pulse(0 {vdd} 125n 100p 100p 625n 2u)
 rfsttrk fsttrk0 fsttrk 1k
 vfstin fstin0 0 1.1
@@ -35,8 +35,9 @@ rfstin fstin0 fstin 100
 xfst avdd 0 fsttrk fstin fstout bootstrap
 xfstload fstout topload
 .ic v(fstout)=0 v(xfst.top)=0 v(xfst.bottom)=0 v(xfst.gate)=0 v(xfst.pgate)=0 v(xfst.mid)=0 v(xfst.bulk)=0
++ v(xfst.kick)=0 v(xfst.bottomlow)=0 v(xfst.dischargetail)=0
 
-* leakage with track low after one track pulse
+* Hold for 10 us after one track pulse
 vpdsup avdd pdsup 0
 vpdtrk pdtrk0 0 pwl(0 0 0.25u 0 0.2501u {vdd} 0.875u {vdd} 0.8751u 0)
 rpdtrk pdtrk0 pdtrk 1k
@@ -45,7 +46,15 @@ rpdin pdin0 pdin 100
 xpd pdsup 0 pdtrk pdin pdout bootstrap
 xpdload pdout topload
 
-* hold capacitance on vout, forced by a triangle
+* Sample 1.2 V and move the input to 0 V during the hold
+vdrtrk drtrk0 0 pwl(0 0 0.25u 0 0.2501u {vdd} 0.875u {vdd} 0.8751u 0)
+rdrtrk drtrk0 drtrk 1k
+vdrin drin0 0 pwl(0 1.2 1u 1.2 1.01u 0)
+rdrin drin0 drin 100
+xdr avdd 0 drtrk drin drout bootstrap
+xdrload drout topload
+
+* Force a 20 ns triangle on vout in hold
 vcjtrk cjtrk0 0 0
 rcjtrk cjtrk0 cjtrk 1k
 vcjin cjin0 0 0.6
@@ -58,11 +67,11 @@ xcj avdd 0 cjtrk cjin cjout bootstrap
 set num_threads=1
 option reltol=1e-5
 save v(avdd) v(cyctrk) v(cycin) v(cycout)
-+ v(xcyc.bottom) v(xcyc.bulk) v(xcyc.gate) v(xcyc.gatelow) v(xcyc.kick) v(xcyc.mid) v(xcyc.pgate) v(xcyc.top) v(xcyc.trackb) v(xcyc.trackslow)
-+ v(setout) v(fstout) v(xfst.top) v(xfst.bottom) i(vpdsup) i(vcjam) v(cjout)
++ v(xcyc.bottom) v(xcyc.bottomlow) v(xcyc.bulk) v(xcyc.dischargetail) v(xcyc.gate) v(xcyc.gatelow) v(xcyc.kick) v(xcyc.mid) v(xcyc.notready) v(xcyc.pgate) v(xcyc.top) v(xcyc.trackb) v(xcyc.trackslow)
++ v(setout) v(fstout) v(drout) v(xfst.top) v(xfst.bottom) i(vpdsup) i(vcjam) v(cjout)
 tran 0.1n 13.2u
 
-* on-resistance from the 50 uA step in each track window
+* Take Ron from the 50 uA step and the pedestal from the held sample
 let drop = v(cycout) - v(cycin)
 let ron_max = 0
 let level = 1
@@ -85,7 +94,7 @@ foreach label 1v2 0v9 0v6 0v3 0v0
 end
 echo "bootstrap.ron_max_ohm = $&ron_max"
 
-* added capacitance on vout in hold, leakage cancelled by the two ramps
+* Take the hold capacitance from the two ramps, which cancel the leakage
 let slope = 1.2 / 20n
 let cj_max = 0
 foreach vlevel 0.05 0.3 0.6 0.9 1.15
@@ -98,27 +107,32 @@ foreach vlevel 0.05 0.3 0.6 0.9 1.15
 end
 echo "bootstrap.cj_vout_ff = $&cj_max"
 
-* largest voltage between two terminals of any device
+* Find the largest voltage between two terminals of any device
+* List the nodes and the drain, gate, source and bulk of each device
 let n_avdd = v(avdd)
 let n_vss = 0 * time
 let n_track = v(cyctrk)
 let n_vin = v(cycin)
 let n_vout = v(cycout)
 let n_bottom = v(xcyc.bottom)
+let n_bottomlow = v(xcyc.bottomlow)
 let n_bulk = v(xcyc.bulk)
+let n_dischargetail = v(xcyc.dischargetail)
 let n_gate = v(xcyc.gate)
 let n_gatelow = v(xcyc.gatelow)
 let n_kick = v(xcyc.kick)
 let n_mid = v(xcyc.mid)
+let n_notready = v(xcyc.notready)
 let n_pgate = v(xcyc.pgate)
 let n_top = v(xcyc.top)
 let n_trackb = v(xcyc.trackb)
 let n_trackslow = v(xcyc.trackslow)
-set dev = ( trackres trackcap invp invn main cboost charge bottom0 topgate bottomin pgateup pgatewait pgatekick kickready pgatehold pgatecap bulkin bulk0 cascode discharge midup midcap lowp lown )
-set dn = ( n_track n_trackslow n_trackb n_trackb n_vout n_top n_top n_bottom n_gate n_bottom n_pgate n_pgate n_kick n_pgate n_pgate n_pgate n_bulk n_bulk n_gate n_mid n_mid n_mid n_gatelow n_gatelow )
-set gn = ( n_trackslow n_vss n_trackslow n_trackslow n_gate n_bottom n_gate n_gatelow n_pgate n_gate n_trackslow n_mid n_trackslow n_mid n_gate n_vss n_gate n_gatelow n_avdd n_trackb n_trackb n_vss n_mid n_mid )
-set sn = ( n_vss n_vss n_avdd n_vss n_vin n_bottom n_avdd n_vss n_top n_vin n_avdd n_avdd n_bottom n_kick n_bottom n_vss n_vin n_vss n_mid n_vss n_avdd n_vss n_avdd n_vss )
-set bn = ( n_vss n_vss n_avdd n_vss n_bulk n_bottom n_top n_vss n_top n_bulk n_avdd n_avdd n_vss n_vss n_bulk n_vss n_bulk n_vss n_mid n_vss n_avdd n_vss n_avdd n_vss )
+set dev = ( trackres trackcap invp invn main cboost charge bottom0 bottomwait bottomtrack topgate bottomin pgateup pgatewait pgatekick kickready pgatehold bulkin bulk0 cascode discharge dischargetail midup midcap lowp lown waitp waitn )
+set dn = ( n_track n_trackslow n_trackb n_trackb n_vout n_top n_top n_bottom n_bottom n_bottomlow n_gate n_bottom n_pgate n_pgate n_kick n_pgate n_pgate n_bulk n_bulk n_gate n_mid n_dischargetail n_mid n_mid n_gatelow n_gatelow n_notready n_notready )
+set gn = ( n_trackslow n_vss n_trackslow n_trackslow n_gate n_bottom n_gate n_gatelow n_notready n_trackslow n_pgate n_gate n_trackslow n_mid n_trackslow n_mid n_gate n_gate n_gatelow n_avdd n_trackb n_avdd n_trackb n_vss n_mid n_mid n_mid n_mid )
+set sn = ( n_vss n_vss n_avdd n_vss n_vin n_bottom n_avdd n_vss n_bottomlow n_vss n_top n_vin n_avdd n_avdd n_bottom n_kick n_bottom n_vin n_vss n_mid n_dischargetail n_vss n_avdd n_vss n_avdd n_vss n_avdd n_vss )
+set bn = ( n_vss n_vss n_avdd n_vss n_bulk n_bottom n_top n_vss n_vss n_vss n_top n_bulk n_avdd n_avdd n_vss n_vss n_bulk n_bulk n_vss n_mid n_vss n_vss n_avdd n_vss n_avdd n_vss n_avdd n_vss )
+* Pair the terminals, with two-terminal parts in the d and g columns
 set first = ( d d g g d s )
 set second = ( g s s b b b )
 let stress = 0
@@ -148,12 +162,31 @@ end
 echo "worst stress in $stress_device"
 echo "bootstrap.stress_v = $&stress"
 
-* avdd current over the last 1 us of a 10 us hold
+* Time the gate boost and release in the second 1.2 V cycle
+let gate_over = v(xcyc.gate) - v(cycin)
+meas tran boost_final find gate_over at=2.8u
+let boost_near = boost_final - 0.05
+meas tran boosted when gate_over=$&boost_near rise=2
+let turnon_ns = (boosted - 2.25005u) * 1e9
+echo "bootstrap.turnon_ns = $&turnon_ns"
+meas tran released when gate_over=0.3 fall=2
+let turnoff_ns = (released - 2.87505u) * 1e9
+echo "bootstrap.turnoff_ns = $&turnoff_ns"
+let boost_v = boost_final
+echo "bootstrap.boost_v = $&boost_v"
+
+* Measure the droop over the rest of the hold
+meas tran held_early find v(drout) at=0.95u
+meas tran held_late find v(drout) at=2.25u
+let droop_mv = (held_early - held_late) * 1e3
+echo "bootstrap.droop_mv = $&droop_mv"
+
+* Average the avdd current over the last 1 us of the hold
 meas tran pd_mean avg i(vpdsup) from=9.875u to=10.875u
 let pd_ua = pd_mean * 1e6
 echo "bootstrap.pd_ua = $&pd_ua"
 
-* first sample after sleep against the third
+* Compare the first sample after sleep with the third
 meas tran first_sample find v(fstout) at=1.05u
 meas tran settled_sample find v(fstout) at=5.05u
 let first_error = (first_sample - settled_sample) * 1e3
@@ -164,7 +197,7 @@ meas tran recharge_time when boost_first=$&recharge_target rise=1
 let recharge_ns = recharge_time * 1e9
 echo "bootstrap.recharge_ns = $&recharge_ns"
 
-* settling of the 1.2 V step into 0.23 mV
+* Find when the step stays within 0.23 mV of its final value
 meas tran final find v(setout) at=0.87u
 let outside = (abs(v(setout) - final) gt 0.23m) * (time lt 0.86u) * time
 let settle_ns = (vecmax(outside) - 0.45005u) * 1e9

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from mossplit import converter  # noqa: E402
 
-INPUTS_MV = [-1100.0, -600.0, -1.0, 0.0, 1.2, 300.0, 1100.0]
+INPUTS_MV = [-1100.0, -300.0, 0.0, 1100.0]
 
 
 def main():

@@ -10,9 +10,10 @@ sys.path.insert(0, str(ROOT))
 
 from mossplit import converter, linearity  # noqa: E402
 
-TEST_CODES = 17
+TEST_CODES = 15
+POINT_RUNS = 3
 PROBES_PER_END = 6
-BRACKET_LSB = 12
+BRACKET_LSB = 6
 
 
 def environment():
@@ -32,12 +33,13 @@ def main():
 
     # find both end transitions to 1/8 LSB, one search a process
     # The top-node parasitic attenuates the DAC but not the input, so the
-    # transitions sit about 1.7 % inside their ideal places.
+    # transitions sit about 1.55 % inside their ideal places (tt, schematic).
+    # A bracket that misses is widened by the search.
     first, last = linearity.ideal_transitions(vref)
-    expected_gain = 1.017
+    scale = 0.9845
     brackets = {
-        1: (first / expected_gain - BRACKET_LSB * lsb / 2, first / expected_gain + BRACKET_LSB * lsb / 2),
-        linearity.LAST_CODE: (last / expected_gain - BRACKET_LSB * lsb / 2, last / expected_gain + BRACKET_LSB * lsb / 2),
+        1: (first * scale - BRACKET_LSB * lsb / 2, first * scale + BRACKET_LSB * lsb / 2),
+        linearity.LAST_CODE: (last * scale - BRACKET_LSB * lsb / 2, last * scale + BRACKET_LSB * lsb / 2),
     }
     print(f"dc {env['corner']}: searching the end transitions", file=sys.stderr)
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -51,10 +53,12 @@ def main():
     # convert two inputs around each test code's centre
     codes = linearity.spread_codes(TEST_CODES)
     placed = linearity.placed_inputs(line, codes)
-    halves = [placed[: len(placed) // 2], placed[len(placed) // 2:]]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda part: runner.convert([v for _, v in part]), halves))
-    outputs = results[0] + results[1]
+    parts = [placed[k::POINT_RUNS] for k in range(POINT_RUNS)]
+    with ThreadPoolExecutor(max_workers=POINT_RUNS) as pool:
+        results = list(pool.map(lambda part: runner.convert([v for _, v in part]), parts))
+    outputs = [None] * len(placed)
+    for k, part_codes in enumerate(results):
+        outputs[k::POINT_RUNS] = part_codes
     for (code, value), out in zip(placed, outputs):
         print(f"dc {env['corner']}: {value * 1e3:+10.4f} mV -> {out:4d} (centre {code})", file=sys.stderr)
 
@@ -64,6 +68,8 @@ def main():
     print(f"gain_error_lsb = {line.gain_error_lsb():.4f}")
     print(f"mid_min_v = {runner.mid_range[0]:.4f}")
     print(f"mid_max_v = {runner.mid_range[1]:.4f}")
+    print(f"mid_glitch_min_v = {runner.glitch_range[0]:.4f}")
+    print(f"mid_glitch_max_v = {runner.glitch_range[1]:.4f}")
     print(f"frames = {runner.frames}")
     print(f"cpu_s = {runner.cpu_seconds:.1f}")
 

@@ -1,8 +1,16 @@
 noise bench, an estimate from .noise on the schematic comparator plus kT/C of the top node
 
-* top-node capacitance a side, to be replaced by the extracted value
-.param ctop=2.47e-12
-vctop ctopv 0 {ctop}
+* top node a side for kT/C: array at preset, switch in hold, and the core's wire estimate
+* The preamp's gate charge is left out, which errs towards more noise.
+vtop_ac top 0 dc 0.6 ac 1
+vtrack track 0 0
+vtrack_b track_b 0 {vdd}
+vhigh high 0 {vdd}
+xdac vref_n 0 top mid 0 track track_b 0 high high high high high high high high high cdac
+vref_n vref_n 0 {vref}
+xswitch avdd 0 track vin_held top bootstrap
+vin_held vin_held 0 0.6
+cwire top 0 15f
 
 * KLU breaks .noise, so name the default solver
 .options sparse
@@ -14,11 +22,9 @@ vdd avdd 0 {vdd}
 vtherm th 0 1
 rtherm th 0 1k rtherm
 
-* preamp with its bias sink, loaded by the latch in reset
-ibref avdd nb 5u
-xbd nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbo ibias nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* preamp on the bias block, loaded by the latch in reset
 vpd pd 0 0
+xbias avdd 0 pd ibias bias
 * The source resistors make no noise here, since the real source is the DAC, whose kT/C is added apart.
 * A unit AC source on one input alone is a unit differential input, since the circuit is symmetric.
 vip ip 0 dc 0.6 ac 1
@@ -61,8 +67,13 @@ echo "noise figures are estimates from .noise on the schematic"
 op
 let tkelvin = 273.15 + 27 + (1/(1e3*abs(i(vtherm))) - 1)/1e-3
 set tk = "$&tkelvin"
-let ctop_f = v(ctopv)
+
+* top-node capacitance from its charging current
+ac lin 1 1meg 1meg
+let ctop_f = real(imag(-i(vtop_ac))/(2*pi*1e6))
 set ctop = "$&ctop_f"
+let ctop_ff = 1e15*ctop_f
+echo "ctop_ff = $&ctop_ff"
 
 * preamp gain, then its output noise over its own band, referred by that gain
 ac dec 20 1k 10g

@@ -9,16 +9,16 @@ sys.path.insert(0, str(ROOT))
 from mossplit import converter  # noqa: E402
 
 MEASURED_FRAMES = 2
-INPUTS_V = [0.3, 0.3, -0.7]
+INPUTS_V = [0.3, -0.7]
 
 
 def main():
     env = converter.signoff_environment("power")
     runner = converter.Runner(env["dir"], env["header"], env["netlist"], ROOT, env["vdd"], env["vref"])
 
-    # one awake frame, then two measured frames
-    start = converter.frame_start_ns(1)
-    stop = converter.frame_start_ns(1 + MEASURED_FRAMES)
+    # the first two frames after reset, with the analog awake from the start
+    start = converter.frame_start_ns(0)
+    stop = converter.frame_start_ns(MEASURED_FRAMES)
     body = converter.clock_source() + converter.pd_source([(0, 0)]) + converter.inputs_block(INPUTS_V, 0.6)
     window = f"from={start:.1f}n to={stop:.1f}n"
     control = f"""save i(vavdd) i(vref_src) i(vdvdd) i(vdvdd_logic) valid
@@ -27,8 +27,7 @@ meas tran i_avdd avg i(vavdd) {window}
 meas tran i_vref avg i(vref_src) {window}
 meas tran i_dvdd avg i(vdvdd) {window}
 meas tran i_logic avg i(vdvdd_logic) {window}
-meas tran strobes count... """
-    control = control.replace("meas tran strobes count... ", f"meas tran first_valid when v(valid)={env['vdd'] / 2} rise=1")
+meas tran first_valid when v(valid)={env['vdd'] / 2} rise=1"""
     deck = converter.deck("power at 500 kS/s", env["header"], env["netlist"], ROOT, body, control, logic="cells")
     _, log = runner.run("power", deck)
     values = converter.measures(log, ["i_avdd", "i_vref", "i_dvdd", "i_logic", "first_valid"])

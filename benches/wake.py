@@ -12,8 +12,9 @@ RELEASE_NS = 1000.0
 FRAMES_AFTER = 4
 INPUT_V = 0.5
 
-# floating nodes start where a long sleep leaves them
-LONG_SLEEP = ["xcore.top_p", "xcore.top_n", "xcore.mid_p", "xcore.mid_n"]
+# floating nodes and boost capacitors start where a long sleep could leave them
+LONG_SLEEP = ["xcore.top_p", "xcore.top_n", "xcore.mid_p", "xcore.mid_n",
+              "xcore.xboot_p.top", "xcore.xboot_p.bottom", "xcore.xboot_n.top", "xcore.xboot_n.bottom"]
 
 
 def main():

@@ -142,17 +142,28 @@ set wr_vecnames
 """
 
 
+def mid_measures(count):
+    """Mid-node extremes over each frame's decisions (cycles 5 to 14) and over the whole run."""
+    lines = []
+    for index in range(count):
+        window = f"from={frame_start_ns(index) + 5 * CLOCK_NS}n to={frame_start_ns(index) + 15 * CLOCK_NS}n"
+        for side in ("p", "n"):
+            lines.append(f"meas tran mid_min_{side}{index} min v(xcore.mid_{side}) {window}")
+            lines.append(f"meas tran mid_max_{side}{index} max v(xcore.mid_{side}) {window}")
+    after_sample = f"from={frame_start_ns(0) + 5 * CLOCK_NS}n"
+    for side in ("p", "n"):
+        lines.append(f"meas tran glitch_min_{side} min v(xcore.mid_{side}) {after_sample}")
+        lines.append(f"meas tran glitch_max_{side} max v(xcore.mid_{side}) {after_sample}")
+    return "\n".join(lines)
+
+
 def dc_deck(header, netlist, root, inputs, common_mode=0.6):
     """A deck that converts one DC input a frame and writes the codes."""
     stop = frame_start_ns(len(inputs)) + 40.0
-    after_sample = frame_start_ns(0) + 5 * CLOCK_NS
     body = clock_source() + pd_source([(0, 0)]) + inputs_block(inputs, common_mode)
     control = f"""save {' '.join(CODE_OUTPUTS)} xcore.mid_p xcore.mid_n
 tran 1n {stop:.1f}n
-meas tran mid_min_p min v(xcore.mid_p) from={after_sample}n
-meas tran mid_max_p max v(xcore.mid_p) from={after_sample}n
-meas tran mid_min_n min v(xcore.mid_n) from={after_sample}n
-meas tran mid_max_n max v(xcore.mid_n) from={after_sample}n
+{mid_measures(len(inputs))}
 wrdata codes.txt {' '.join(CODE_OUTPUTS)}"""
     return deck("converter DC frames", header, netlist, root, body, control)
 
@@ -171,6 +182,7 @@ class Runner:
         self.frames = 0
         self.lock = threading.Lock()
         self.mid_range = [float("inf"), float("-inf")]
+        self.glitch_range = [float("inf"), float("-inf")]
         self.cpu_seconds = 0.0
 
     def run(self, name, deck):
@@ -199,25 +211,23 @@ class Runner:
         folder, log = self.run(name,
                                dc_deck(self.header, self.netlist, self.root, frames_in))
         with self.lock:
-            self.track_mid(log)
+            self.track_mid(log, len(frames_in))
         table = frames.read_table(folder / "codes.txt")
         codes = frames.codes_at_strobes(table, self.vdd / 2, CLOCK_NS * 1e-9 / 2)
         if len(codes) != len(frames_in):
             raise RuntimeError(f"{folder}: {len(frames_in)} frames but {len(codes)} valid strobes")
         return codes[1:]
 
-    def track_mid(self, log):
-        values = {}
-        for line in log.splitlines():
-            parts = line.replace("=", " = ").split()
-            if len(parts) >= 3 and parts[1] == "=" and parts[0].startswith("mid_"):
-                values[parts[0]] = float(parts[2])
-        needed = ["mid_min_p", "mid_max_p", "mid_min_n", "mid_max_n"]
-        if any(name not in values for name in needed):
-            raise RuntimeError("mid-node measures missing from the run log")
-        self.mid_range[0] = min(self.mid_range[0], values["mid_min_p"], values["mid_min_n"])
-        self.mid_range[1] = max(self.mid_range[1], values["mid_max_p"], values["mid_max_n"])
-
+    def track_mid(self, log, count):
+        """Keep the mid-node extremes of a run: during decisions, and anywhere."""
+        names = [f"mid_{kind}_{side}{index}" for index in range(count)
+                 for kind in ("min", "max") for side in ("p", "n")]
+        glitch = [f"glitch_{kind}_{side}" for kind in ("min", "max") for side in ("p", "n")]
+        values = measures(log, names + glitch)
+        self.mid_range[0] = min([self.mid_range[0]] + [values[n] for n in names if "_min_" in n])
+        self.mid_range[1] = max([self.mid_range[1]] + [values[n] for n in names if "_max_" in n])
+        self.glitch_range[0] = min(self.glitch_range[0], values["glitch_min_p"], values["glitch_min_n"])
+        self.glitch_range[1] = max(self.glitch_range[1], values["glitch_max_p"], values["glitch_max_n"])
 
 def signoff_environment(bench):
     """The corner's files and values that signoff hands a command bench."""
@@ -238,7 +248,11 @@ def measures(log, names):
         parts = line.replace("=", " = ").split()
         if len(parts) >= 3 and parts[1] == "=" and parts[0] in names:
             values[parts[0]] = float(parts[2])
-    failed = [name for name in names if name not in values or f"{name} failed" in log]
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == "meas" and line.rstrip().endswith("failed!"):
+            values.pop(words[2], None)
+    failed = [name for name in names if name not in values]
     if failed:
         raise RuntimeError(f"measures missing or failed: {', '.join(failed)}")
     return values

@@ -24,7 +24,8 @@ def search_transitions(convert, brackets, resolution, probes_per_end=4, max_roun
     convert takes a list of inputs and returns their codes. brackets maps a target
     code to (low, high), an input range whose low end gives a code below the
     target. A bracket that turns out not to hold the transition is widened by its
-    own width, and a search that has not converged after max_rounds fails.
+    own width, and a search that has not converged after max_rounds fails, as does
+    one whose codes cross over by more than the resolution.
     """
     state = {target: list(bracket) for target, bracket in brackets.items()}
     known = {target: [False, False] for target in brackets}
@@ -58,7 +59,13 @@ def search_transitions(convert, brackets, resolution, probes_per_end=4, max_roun
                 state[target] = [lo if known[target][0] else lo - width, min(above)]
                 known[target][1] = True
             elif max(below) > min(above):
-                raise ValueError(f"code {target} is not monotonic between {min(above):.6f} and {max(below):.6f} V")
+                # Codes that cross over within the resolution are the comparator's
+                # own limit, so the overlap itself is taken as the bracket.
+                if max(below) - min(above) > resolution:
+                    raise ValueError(f"code {target} is not monotonic between "
+                                     f"{min(above):.6f} and {max(below):.6f} V")
+                state[target] = [min(above), max(below)]
+                known[target] = [True, True]
             else:
                 state[target] = [max(below), min(above)]
                 known[target] = [True, True]

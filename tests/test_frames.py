@@ -63,10 +63,35 @@ def test_input_steps_at_each_frame_start():
     assert negative[1] == "0.5500000"
 
 
+def mid_log(p_min, p_max, n_min, n_max, glitch):
+    lines = [f"mid_min_p0 = {p_min}", f"mid_max_p0 = {p_max}", f"mid_min_n0 = {n_min}", f"mid_max_n0 = {n_max}"]
+    lines += [f"glitch_min_p = {glitch[0]}", f"glitch_max_p = {glitch[1]}",
+              f"glitch_min_n = {glitch[0]}", f"glitch_max_n = {glitch[1]}"]
+    return "\n".join(lines) + "\n"
+
+
 def test_mid_range_keeps_the_extremes_in_either_order():
     runner = converter.Runner(".", "h", "n", ".", 1.8, 1.2)
-    runner.track_mid("mid_min_p = -0.01\nmid_max_p = 1.0\nmid_min_n = 0.2\nmid_max_n = 1.21\n")
-    runner.track_mid("mid_min_p = 0.0\nmid_max_p = 1.1\nmid_min_n = -0.03\nmid_max_n = 1.19\n")
+    runner.track_mid(mid_log(-0.01, 1.0, 0.2, 1.21, (-0.1, 1.3)), 1)
+    runner.track_mid(mid_log(0.0, 1.1, -0.03, 1.19, (-0.2, 1.25)), 1)
     assert runner.mid_range == [-0.03, 1.21]
+    assert runner.glitch_range == [-0.2, 1.3]
     with pytest.raises(RuntimeError):
-        runner.track_mid("mid_min_p = 0.0\n")
+        runner.track_mid("mid_min_p0 = 0.0\n", 1)
+
+
+def test_mid_windows_cover_each_frame():
+    text = converter.mid_measures(2)
+    assert text.count("meas tran mid_min_p") == 2
+    start = converter.frame_start_ns(1) + 5 * converter.CLOCK_NS
+    assert f"mid_min_p1 min v(xcore.mid_p) from={start}n" in text
+
+
+def test_measures_are_read_and_failures_caught():
+    log = "i_avdd              =  -1.5e-06 from= 1e-06 to= 2e-06\nfirst_valid = 2.1e-06\n"
+    values = converter.measures(log, ["i_avdd", "first_valid"])
+    assert values == {"i_avdd": -1.5e-06, "first_valid": 2.1e-06}
+    with pytest.raises(RuntimeError):
+        converter.measures(log, ["i_vref"])
+    with pytest.raises(RuntimeError):
+        converter.measures(log + " meas tran first_valid when v(valid)=0.9 rise=1 failed!\n", ["first_valid"])

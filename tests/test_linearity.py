@@ -112,3 +112,28 @@ def test_inl_rejects_missing_codes():
         linearity.inl_figure([(100, 0.0)], [None])
     with pytest.raises(ValueError):
         linearity.inl_figure([], [])
+
+
+def flicker(band_lsb):
+    """An ideal quantiser whose first transition flips codes over a narrow band."""
+    ideal = converter()
+    first, _ = linearity.ideal_transitions(VREF)
+
+    def convert(inputs):
+        codes = ideal(inputs)
+        for index, value in enumerate(inputs):
+            offset = (value - first) / LSB
+            if 0 <= offset < band_lsb:
+                codes[index] = 0 if int(offset * 1000) % 2 else 1
+        return codes
+    return convert
+
+
+def test_search_accepts_a_crossover_finer_than_its_resolution():
+    found = linearity.search_transitions(flicker(0.05), brackets(), LSB / 8, probes_per_end=6)
+    assert found[1] == pytest.approx(linearity.ideal_transitions(VREF)[0], abs=LSB / 8)
+
+
+def test_search_rejects_a_crossover_wider_than_its_resolution():
+    with pytest.raises(ValueError, match="not monotonic"):
+        linearity.search_transitions(flicker(3.0), brackets(), LSB / 8, probes_per_end=6)
