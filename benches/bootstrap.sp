@@ -1,13 +1,21 @@
 bootstrap switch bench
 
 vdd avdd 0 {vdd}
+vref vref 0 {vref}
 
-* Top node of one side without the switch (array, wiring, preamp input)
-.subckt topload top
+* Top node of one side without the switch, DAC at its P preset with wiring and preamp estimates
+.subckt dacload top track track_b avdd vref
+xdac vref 0 top mid 0 track track_b avdd 0 0 0 0 0 0 0 0 0 cdac
+cwire top 0 15f
+cpreamp top 0 25f
+.ends dacload
+
+* Same top node with the array as one MIM of 32 units, where only its capacitance matters
+.subckt arrayload top
 xarray top 0 sky130_fd_pr__cap_mim_m3_1 w=34.64 l=34.64
 cwire top 0 15f
 cpreamp top 0 25f
-.ends topload
+.ends arrayload
 
 * Cycle at 1.2 1.2 0.9 0.6 0.3 0 0 V with 50 uA pulled through in each track
 vcyctrk cyctrk0 0 pulse(0 {vdd} 0.25u 100p 100p 625n 2u)
@@ -16,7 +24,7 @@ vcycin cycin0 0 pwl(0 1.2 3.75u 1.2 3.76u 0.9 5.75u 0.9 5.76u 0.6 7.75u 0.6 7.76
 rcycin cycin0 cycin 100
 icyc 0 cycout pulse(0 50u 0.6u 1n 1n 250n 2u)
 xcyc avdd 0 cyctrk cycin cycout bootstrap
-xcycload cycout topload
+xcycload cycout arrayload
 .ic v(cycout)=1.2
 
 * Step the input by 1.2 V during track
@@ -25,7 +33,9 @@ rsettrk settrk0 settrk 1k
 vsetin setin0 0 pwl(0 0 0.45u 0 0.4501u 1.2)
 rsetin setin0 setin 100
 xset avdd 0 settrk setin setout bootstrap
-xsetload setout topload
+vsettrkb settrkb0 0 pulse({vdd} 0 0.25u 100p 100p 625n 2u)
+rsettrkb settrkb0 settrkb 1k
+xsetload setout settrk settrkb avdd vref dacload
 
 * Start from a discharged boost capacitor and internal nodes, one clock of hold
 vfsttrk fsttrk0 0 pulse(0 {vdd} 125n 100p 100p 625n 2u)
@@ -33,7 +43,9 @@ rfsttrk fsttrk0 fsttrk 1k
 vfstin fstin0 0 1.1
 rfstin fstin0 fstin 100
 xfst avdd 0 fsttrk fstin fstout bootstrap
-xfstload fstout topload
+vfsttrkb fsttrkb0 0 pulse({vdd} 0 125n 100p 100p 625n 2u)
+rfsttrkb fsttrkb0 fsttrkb 1k
+xfstload fstout fsttrk fsttrkb avdd vref dacload
 .ic v(fstout)=0 v(xfst.top)=0 v(xfst.bottom)=0 v(xfst.gate)=0 v(xfst.pgate)=0 v(xfst.mid)=0 v(xfst.bulk)=0
 + v(xfst.kick)=0 v(xfst.bottomlow)=0 v(xfst.dischargetail)=0
 
@@ -44,7 +56,7 @@ rpdtrk pdtrk0 pdtrk 1k
 vpdin pdin0 0 1.2
 rpdin pdin0 pdin 100
 xpd pdsup 0 pdtrk pdin pdout bootstrap
-xpdload pdout topload
+xpdload pdout arrayload
 
 * Sample 1.2 V and move the input to 0 V during the hold
 vdrtrk drtrk0 0 pwl(0 0 0.25u 0 0.2501u {vdd} 0.875u {vdd} 0.8751u 0)
@@ -52,7 +64,7 @@ rdrtrk drtrk0 drtrk 1k
 vdrin drin0 0 pwl(0 1.2 1u 1.2 1.01u 0)
 rdrin drin0 drin 100
 xdr avdd 0 drtrk drin drout bootstrap
-xdrload drout topload
+xdrload drout arrayload
 
 * Force a 20 ns triangle on vout in hold
 vcjtrk cjtrk0 0 0
@@ -69,7 +81,18 @@ option reltol=1e-5
 save v(avdd) v(cyctrk) v(cycin) v(cycout)
 + v(xcyc.bottom) v(xcyc.bottomlow) v(xcyc.bulk) v(xcyc.dischargetail) v(xcyc.gate) v(xcyc.gatelow) v(xcyc.kick) v(xcyc.mid) v(xcyc.notready) v(xcyc.pgate) v(xcyc.top) v(xcyc.trackb) v(xcyc.trackslow)
 + v(setout) v(fstout) v(drout) v(xfst.top) v(xfst.bottom) i(vpdsup) i(vcjam) v(cjout)
-tran 0.1n 13.2u
+
+* Resolve the step response on a fine time grid first
+tran 0.05n 0.9u
+
+* Find when the step stays within 0.23 mV of its final value
+meas tran final find v(setout) at=0.87u
+let outside = (abs(v(setout) - final) gt 0.23m) * (time lt 0.86u) * time
+let settle_ns = (vecmax(outside) - 0.45005u) * 1e9
+echo "settle_ns = $&settle_ns"
+
+* Run the cycles and the long hold on a coarser grid
+tran 1n 13.2u
 
 * Take Ron from the 50 uA step and the pedestal from the held sample
 let drop = v(cycout) - v(cycin)
@@ -81,18 +104,18 @@ foreach label 1v2 0v9 0v6 0v3 0v0
   meas tran drop_before find drop at=$&t_before
   meas tran drop_after find drop at=$&t_after
   let ron = (drop_after - drop_before) / 50u
-  echo "bootstrap.ron_{$label}_ohm = $&ron"
+  echo "ron_{$label}_ohm = $&ron"
   let t_held = 2u * level + 1.2u
   meas tran held find v(cycout) at=$&t_held
   meas tran source find v(cycin) at=$&t_held
   let pedestal = (held - source) * 1e3
-  echo "bootstrap.pedestal_{$label}_mv = $&pedestal"
+  echo "pedestal_{$label}_mv = $&pedestal"
   if ron > ron_max
     let ron_max = ron
   end
   let level = level + 1
 end
-echo "bootstrap.ron_max_ohm = $&ron_max"
+echo "ron_max_ohm = $&ron_max"
 
 * Take the hold capacitance from the two ramps, which cancel the leakage
 let slope = 1.2 / 20n
@@ -105,7 +128,7 @@ foreach vlevel 0.05 0.3 0.6 0.9 1.15
     let cj_max = cj
   end
 end
-echo "bootstrap.cj_vout_ff = $&cj_max"
+echo "cj_vout_ff = $&cj_max"
 
 * Find the largest voltage between two terminals of any device
 * List the nodes and the drain, gate, source and bulk of each device
@@ -160,7 +183,7 @@ repeat $#dev
   let k = k + 1
 end
 echo "worst stress in $stress_device"
-echo "bootstrap.stress_v = $&stress"
+echo "stress_v = $&stress"
 
 * Time the gate boost and release in the second 1.2 V cycle
 let gate_over = v(xcyc.gate) - v(cycin)
@@ -168,39 +191,33 @@ meas tran boost_final find gate_over at=2.8u
 let boost_near = boost_final - 0.05
 meas tran boosted when gate_over=$&boost_near rise=2
 let turnon_ns = (boosted - 2.25005u) * 1e9
-echo "bootstrap.turnon_ns = $&turnon_ns"
+echo "turnon_ns = $&turnon_ns"
 meas tran released when gate_over=0.3 fall=2
 let turnoff_ns = (released - 2.87505u) * 1e9
-echo "bootstrap.turnoff_ns = $&turnoff_ns"
+echo "turnoff_ns = $&turnoff_ns"
 let boost_v = boost_final
-echo "bootstrap.boost_v = $&boost_v"
+echo "boost_v = $&boost_v"
 
 * Measure the droop over the rest of the hold
 meas tran held_early find v(drout) at=0.95u
 meas tran held_late find v(drout) at=2.25u
 let droop_mv = (held_early - held_late) * 1e3
-echo "bootstrap.droop_mv = $&droop_mv"
+echo "droop_mv = $&droop_mv"
 
 * Average the avdd current over the last 1 us of the hold
 meas tran pd_mean avg i(vpdsup) from=9.875u to=10.875u
 let pd_ua = pd_mean * 1e6
-echo "bootstrap.pd_ua = $&pd_ua"
+echo "pd_ua = $&pd_ua"
 
 * Compare the first sample after sleep with the third
 meas tran first_sample find v(fstout) at=1.05u
 meas tran settled_sample find v(fstout) at=5.05u
-let first_error = (first_sample - settled_sample) * 1e3
-echo "bootstrap.first_sample_error_mv = $&first_error"
+let first_error = abs(first_sample - settled_sample) * 1e3
+echo "first_sample_error_mv = $&first_error"
 let boost_first = v(xfst.top) - v(xfst.bottom)
 let recharge_target = 0.99 * v(avdd)[0]
 meas tran recharge_time when boost_first=$&recharge_target rise=1
 let recharge_ns = recharge_time * 1e9
-echo "bootstrap.recharge_ns = $&recharge_ns"
-
-* Find when the step stays within 0.23 mV of its final value
-meas tran final find v(setout) at=0.87u
-let outside = (abs(v(setout) - final) gt 0.23m) * (time lt 0.86u) * time
-let settle_ns = (vecmax(outside) - 0.45005u) * 1e9
-echo "bootstrap.settle_ns = $&settle_ns"
+echo "recharge_ns = $&recharge_ns"
 .endc
 .end

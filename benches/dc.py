@@ -1,6 +1,5 @@
 """DC transfer of the whole converter on transistors"""
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,39 +11,31 @@ from mossplit import converter, linearity  # noqa: E402
 
 TEST_CODES = 15
 POINT_RUNS = 3
-PROBES_PER_END = 6
-BRACKET_LSB = 6
-
-
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"]
-                for name in ("header", "netlist", "dir", "vdd", "vref", "corner")}
-    except KeyError as missing:
-        sys.exit(f"dc: {missing} is not set; run this bench through signoff")
+PROBES_PER_END = 8
+BRACKET_LSB = 10
 
 
 def main():
-    env = environment()
-    vdd = float(env["vdd"])
-    vref = float(env["vref"])
+    env = converter.signoff_environment("dc")
+    vref = env["vref"]
     lsb = linearity.lsb_volts(vref)
-    runner = converter.Runner(env["dir"], env["header"], env["netlist"], ROOT, vdd, vref)
+    runner = converter.Runner(env["dir"], env["header"], env["netlist"], ROOT, env["vdd"], vref)
 
     # find both end transitions to 1/8 LSB, one search a process
     # The top-node parasitic attenuates the DAC but not the input, so the
-    # transitions sit about 1.55 % inside their ideal places (tt, schematic).
-    # A bracket that misses is widened by the search.
+    # transitions sit 1.0 to 2.6 % inside their ideal places over the corners
+    # (schematic runs). A bracket that misses is widened by the search.
     first, last = linearity.ideal_transitions(vref)
-    scale = 0.9845
+    scale = 0.982
     brackets = {
         1: (first * scale - BRACKET_LSB * lsb / 2, first * scale + BRACKET_LSB * lsb / 2),
         linearity.LAST_CODE: (last * scale - BRACKET_LSB * lsb / 2, last * scale + BRACKET_LSB * lsb / 2),
     }
     print(f"dc {env['corner']}: searching the end transitions", file=sys.stderr)
+    crossovers = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {target: pool.submit(linearity.search_transitions, runner.convert,
-                                    {target: bracket}, lsb / 8, PROBES_PER_END)
+                                    {target: bracket}, lsb / 8, PROBES_PER_END, crossovers=crossovers)
                 for target, bracket in brackets.items()}
         found = {target: job.result()[target] for target, job in jobs.items()}
     line = linearity.EndpointLine(found[1], found[linearity.LAST_CODE], vref)
@@ -70,6 +61,7 @@ def main():
     print(f"mid_max_v = {runner.mid_range[1]:.4f}")
     print(f"mid_glitch_min_v = {runner.glitch_range[0]:.4f}")
     print(f"mid_glitch_max_v = {runner.glitch_range[1]:.4f}")
+    print(f"crossover_lsb = {max(crossovers.values(), default=0.0) / lsb:.4f}")
     print(f"frames = {runner.frames}")
     print(f"cpu_s = {runner.cpu_seconds:.1f}")
 

@@ -3,7 +3,7 @@
 
 * Track input filter
 * About 20 kohm and 76 fF slow the 100 ps track edge to 1.5 ns, so the internal
-* nodes overshoot their rails by under 1 % instead of 8 %. The switch opens 4 to 9 ns
+* nodes overshoot their rails by about 2 % instead of 8 %. The switch opens 4 to 10 ns
 * after the falling track edge, alike on both sides.
 xtrackres track trackslow vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 58 squares of high_po
 xtrackcap trackslow vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ one DAC unit, 76 fF
@@ -15,7 +15,7 @@ xinvn trackb trackslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 * Main switch
 * The bulk follows vin in track, so Ron has no body effect and the gate sees avdd
 * to its bulk. The p-well sits in a deep n-well tied to avdd.
-xmain vout gate vin bulk sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 150 to 260 ohm at 1.26 to 1.42 V of boost, vout on the shared drain keeps 4.5 fF
+xmain vout gate vin bulk sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 120 to 270 ohm at 1.33 to 1.70 V of boost, vout on the shared drain keeps 4.5 fF
 
 * Boost capacitor
 * The boost reaches 0.87 avdd (1.41 V) at ss_1v62_m40C with high MIM. More would push

@@ -69,4 +69,64 @@ Releasing ``pd`` starts the bias at once. The first frame starts two clock edges
 Results
 -------
 
-RESULTS_TABLE
+Figures from ``signoff sim signoff/adc.toml BENCH --corner CORNER`` on the schematic, one run each, made while the design closed on 2026-12-21. No block is drawn yet, so none of them is from an extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_1v80_27C
+     - ss_1v62_m40C
+     - ss_1v62_125C
+     - ff_1v98_125C
+   * - DC linearity, dc.inl_lsb
+     - at most 1 LSB
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Offset, dc.offset_lsb
+     - reported
+     - 0.035
+     - 0.010
+     - 0.070
+     - 0.134
+   * - Gain error, dc.gain_error_lsb
+     - reported
+     - -15.8
+     - -10.2
+     - -16.9
+     - -26.3
+   * - First valid code after release, wake.first_valid_us
+     - at most 5 us
+     - 2.064
+     - 2.064
+     - 2.064
+     - 2.064
+   * - Power-down current of the analog blocks, pd.analog_ua
+     - at most 2 uA
+     -
+     -
+     -
+     - 0.0035
+   * - Power at 500 kS/s, power.total_uw
+     - at most 180 uW
+     - 42.9
+     -
+     -
+     -
+   * - Input-referred noise (estimate), noise.input_lsb
+     - at most 0.3 LSB
+     - 0.103
+     - 0.087
+     - 0.119
+     - 0.178
+   * - Bias settling, startup.settle_us
+     - at most 1 us
+     - 0.282
+     - 0.343
+     - 0.341
+     - 0.255
+
+``dc.inl_lsb`` is the largest distance, in codes, between the output for an input 3/8 LSB either side of a code centre on the endpoint line and that code, over 15 to 17 codes. A figure of 1 therefore means a deviation of at least 1/8 and less than 9/8 LSB somewhere. The noise figure is an estimate from ``.noise`` on the preamplifier and latch plus kT/C of the schematic array, because ngspice has no periodic noise analysis.

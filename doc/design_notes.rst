@@ -39,6 +39,30 @@ Decisions at 60 uV
 Idle leakage
    L = 0.15 pfets leak about 36 nA/um at ff and 125 C, which put the idle latch at 0.29 uA. The pfets that sit off are 0.35 um long, which brings the latch to 0.0006 uA and the preamp's power-down current down 50 times.
 
+Sampling switch
+---------------
+
+Gate to bulk at vin plus avdd
+   With the main switch's bulk at vss, its gate-to-bulk voltage reached 2.8 V. The input devices sit in an isolated p-well that follows vin in track and goes to vss in hold, which needs a deep n-well tied to avdd in layout.
+
+Cascode drain at 1.69 V
+   A cascode with its gate at avdd conducts only once its source falls to avdd less its Vgs, so its drain sees vin plus the boost less avdd plus Vgs. A wide low-Vt cascode with a current-limited discharge, and a boost held to about 0.87 avdd, bring it to 1.52 V at ss_1v62_m40C with vin at 1.2 V.
+
+Sample error of -10 mV
+   The bottom plate and bulk were grounded at the moment the gate began to discharge, which shorted vin through the input device that was still on. They are now grounded by a detector that waits until the gate is low.
+
+Boost 0.18 V low
+   Connecting the boost capacitor's top plate before the discharge node was high shared the boost charge with that node. The top plate is connected only after the node and the gate are precharged from avdd.
+
+Turn-on of 60 ns at ss and -40 C
+   The precharged gate lifted the bottom plate before the top plate was connected, which starved the devices making the connection. The bottom plate is held low until a second detector with a higher threshold trips.
+
+Edge overshoot
+   The 100 ps track edge overshot internal nodes by up to 8 %. An RC filter on track (about 20 kohm and 76 fF), minimum inverters and 34 fF on the discharge node bring it to about 2 %. The bench's largest voltage across any two terminals is still 1 to 2 % above avdd (2.022 V at 1.98 V), from kicks of 20 to 40 mV that last under 1 ns on logic-level nodes. The devices on the boosted nodes stay within avdd plus 0.4 %. This is open.
+
+Ron at 125 C
+   The worst Ron is at 125 C, not at -40 C, and it was 312 ohm at ss_1v62_125C with low passives. A two-finger 6 um switch with vout on the shared drain (4.5 fF) and a 9 x 9 um boost capacitor bring it to 268 ohm.
+
 Converter runs
 --------------
 
@@ -50,6 +74,12 @@ Controller never reset
 
 Gain error has the other sign
    The top-node parasitic attenuates the DAC steps but not the sampled input, so the converter gives about 1.6 % more codes per volt and its end transitions sit inside their ideal places (-1.1 V converts to 35, not 43). The transition search starts from brackets 1.7 % inside the ideal transitions.
+
+Mid nodes beyond the rails
+   The dc bench reads the mid nodes at -0.12 to 1.23 V during the decisions at ss_1v62_m40C, against the -0.02 to 1.22 V that the plan expects. When every bit returns to preset at the start of cycle 15 they glitch further, to -0.17 and 1.31 V at tt, for about a nanosecond after the last decision. No linearity error has been traced to either, but the cause of the excursion during the decisions has not been found yet.
+
+Codes that cross over near a transition
+   At ss_1v62_m40C and ff_1v98_125C the transition search met probes 0.035 and 0.12 LSB apart whose codes came out in the wrong order, so the bench stopped. Each run converts several inputs in a row, and the previous frame leaves a memory of about 0.1 LSB. The search now takes an overlap of up to 1/4 LSB as its bracket, so the midpoint stays within 1/8 LSB, and the bench prints the widest overlap as ``dc.crossover_lsb``.
 
 Measurement slips
    Two slips in the measurement code were found by its own runs: the transition search widened a bracket on the side it had already verified, and the code reader took its settling delay in nanoseconds on a time axis in seconds. Both have tests now.

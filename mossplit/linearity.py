@@ -18,14 +18,15 @@ def ideal_transitions(vref):
     return -vref + lsb, vref - lsb
 
 
-def search_transitions(convert, brackets, resolution, probes_per_end=4, max_rounds=12):
+def search_transitions(convert, brackets, resolution, probes_per_end=4, max_rounds=12, crossovers=None):
     """Find where each end's code first reaches its target, to the given resolution.
 
     convert takes a list of inputs and returns their codes. brackets maps a target
     code to (low, high), an input range whose low end gives a code below the
     target. A bracket that turns out not to hold the transition is widened by its
     own width, and a search that has not converged after max_rounds fails, as does
-    one whose codes cross over by more than the resolution.
+    one whose codes cross over by more than twice the resolution. The width of
+    each crossover is stored in crossovers, when given, by target.
     """
     state = {target: list(bracket) for target, bracket in brackets.items()}
     known = {target: [False, False] for target in brackets}
@@ -59,13 +60,16 @@ def search_transitions(convert, brackets, resolution, probes_per_end=4, max_roun
                 state[target] = [lo if known[target][0] else lo - width, min(above)]
                 known[target][1] = True
             elif max(below) > min(above):
-                # Codes that cross over within the resolution are the comparator's
-                # own limit, so the overlap itself is taken as the bracket.
-                if max(below) - min(above) > resolution:
+                # Codes that cross over by less than twice the resolution come from
+                # the converter's frame-to-frame memory, and the overlap itself is
+                # taken as the bracket, so its midpoint is still within the resolution.
+                if max(below) - min(above) > 2 * resolution:
                     raise ValueError(f"code {target} is not monotonic between "
                                      f"{min(above):.6f} and {max(below):.6f} V")
                 state[target] = [min(above), max(below)]
                 known[target] = [True, True]
+                if crossovers is not None:
+                    crossovers[target] = max(below) - min(above)
             else:
                 state[target] = [max(below), min(above)]
                 known[target] = [True, True]

@@ -130,10 +130,20 @@ def flicker(band_lsb):
 
 
 def test_search_accepts_a_crossover_finer_than_its_resolution():
-    found = linearity.search_transitions(flicker(0.05), brackets(), LSB / 8, probes_per_end=6)
+    crossovers = {}
+    found = linearity.search_transitions(flicker(0.2), brackets(), LSB / 8, probes_per_end=6,
+                                         crossovers=crossovers)
     assert found[1] == pytest.approx(linearity.ideal_transitions(VREF)[0], abs=LSB / 8)
+    assert 0 < crossovers[1] <= LSB / 4
 
 
 def test_search_rejects_a_crossover_wider_than_its_resolution():
+    ideal = converter()
+    first, _ = linearity.ideal_transitions(VREF)
+
+    # an island of code 1 from 3 to 1 LSB below the true transition
+    def island(inputs):
+        codes = ideal(inputs)
+        return [1 if -3 <= (v - first) / LSB < -1 else c for v, c in zip(inputs, codes)]
     with pytest.raises(ValueError, match="not monotonic"):
-        linearity.search_transitions(flicker(3.0), brackets(), LSB / 8, probes_per_end=6)
+        linearity.search_transitions(island, brackets(), LSB / 8, probes_per_end=6)
