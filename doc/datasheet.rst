@@ -57,7 +57,7 @@ Operation
 
 A conversion frame is 16 clock cycles. The inputs are tracked on the DAC top plates for cycles 0 to 4 and sampled at the rising edge of cycle 5. Cycles 5 to 14 each resolve one bit, with the DAC settling in the first half of the cycle and the latch firing in the second half. At the start of cycle 15 the result is written to ``code`` and ``valid`` is high for that cycle.
 
-The input is tracked with the DAC at mid-code, so the code is offset binary. The top-node parasitic attenuates the DAC but not the sampled input, so the converter's gain is about 1.6 % above ideal and full scale is reached at about ±1.18 V.
+The input is tracked with the DAC at mid-code, so the code is offset binary. The top-node parasitic attenuates the DAC but not the sampled input, so the converter's gain is 1.0 to 2.6 % above ideal over the corners, and the end transitions lie at ±1.167 to ±1.186 V.
 
 Power-down and wake-up
 ----------------------
@@ -69,7 +69,7 @@ Releasing ``pd`` starts the bias at once. The first frame starts two clock edges
 Results
 -------
 
-Figures from ``signoff sim signoff/adc.toml BENCH --corner CORNER`` on the schematic, one run each, made while the design closed on 2026-12-21. No block is drawn yet, so none of them is from an extracted layout.
+Figures from the sign-off run of CI (``signoff run signoff/adc.toml`` in a clean clone, 2026-12-21), on the schematic. No block is drawn yet, so none of them is from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -88,9 +88,9 @@ Figures from ``signoff sim signoff/adc.toml BENCH --corner CORNER`` on the schem
      - 1
    * - Offset, dc.offset_lsb
      - reported
-     - 0.035
-     - 0.010
-     - 0.070
+     - 0.062
+     - 0.065
+     - 0.124
      - 0.134
    * - Gain error, dc.gain_error_lsb
      - reported
@@ -129,4 +129,4 @@ Figures from ``signoff sim signoff/adc.toml BENCH --corner CORNER`` on the schem
      - 0.341
      - 0.255
 
-``dc.inl_lsb`` is the largest distance, in codes, between the output for an input 3/8 LSB either side of a code centre on the endpoint line and that code, over 15 to 17 codes. A figure of 1 therefore means a deviation of at least 1/8 and less than 9/8 LSB somewhere. The noise figure is an estimate from ``.noise`` on the preamplifier and latch plus kT/C of the schematic array, because ngspice has no periodic noise analysis.
+``dc.inl_lsb`` is the largest distance, in codes, between the output for an input 3/8 LSB either side of a code centre on the endpoint line and that code, over 15 codes. A figure of 1 therefore means a deviation of at least 1/8 and less than 9/8 LSB somewhere. The noise figure is an estimate from ``.noise`` on the preamplifier and latch plus kT/C of the schematic array, because ngspice has no periodic noise analysis.

@@ -76,7 +76,7 @@ Gain error has the other sign
    The top-node parasitic attenuates the DAC steps but not the sampled input, so the converter gives about 1.6 % more codes per volt and its end transitions sit inside their ideal places (-1.1 V converts to 35, not 43). The transition search starts from brackets 1.7 % inside the ideal transitions.
 
 Mid nodes beyond the rails
-   The dc bench reads the mid nodes at -0.12 to 1.23 V during the decisions at ss_1v62_m40C, against the -0.02 to 1.22 V that the plan expects. When every bit returns to preset at the start of cycle 15 they glitch further, to -0.17 and 1.31 V at tt, for about a nanosecond after the last decision. No linearity error has been traced to either, but the cause of the excursion during the decisions has not been found yet.
+   The dc bench reads the mid nodes at -0.12 to 1.24 V during the decisions over the four corners, against the -0.02 to 1.22 V expected in the design review (finding R1). When every bit returns to preset at the start of cycle 15 they glitch further, to as much as -0.22 and 1.32 V, for about a nanosecond after the last decision. No linearity error has been traced to either, but the cause of the excursion during the decisions has not been found yet.
 
 Codes that cross over near a transition
    At ss_1v62_m40C and ff_1v98_125C the transition search met probes 0.035 and 0.12 LSB apart whose codes came out in the wrong order, so the bench stopped. Each run converts several inputs in a row, and the previous frame leaves a memory of about 0.1 LSB. The search now takes an overlap of up to 1/4 LSB as its bracket, so the midpoint stays within 1/8 LSB, and the bench prints the widest overlap as ``dc.crossover_lsb``.

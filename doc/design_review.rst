@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any block was designed, and again later from the plan and the specification alone (the S findings). Each row gives the failing case, the fix that was taken, and the bench or run that covers it now. Where the covering part is not built yet, the row names the test planned for it, and the part stands in ``signoff/pending``.
+The architecture (mossplit ADC architecture) was reviewed against the requirements before any block was designed, and again later from the architecture and the specification alone (the S findings). Each row gives the failing case, the fix that was taken, and the bench or run that covers it now. Where the covering part is not built yet, the row names the test planned for it, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed against the requirements before any block was designed, an
      - high
      - With the bridge nodes sampled to the input, mid_n falls to -0.55 V and mid_p rises to 2.29 V at +1.14 V. The off mid switch then conducts and its junction forward-biases, an error of 2 to 8 LSB.
      - mid_p is reset to vss and mid_n to vref during track through a minimum transmission gate, and no input reaches either node.
-     - ``dc`` prints ``dc.mid_min_v`` and ``dc.mid_max_v`` at every corner. The full-range run at both 125 C corners is still to be recorded.
+     - ``dc`` prints ``dc.mid_min_v`` and ``dc.mid_max_v`` over the decisions at every corner, and the preset glitch apart. The CI run reads -0.12 to 1.24 V over the four corners, which is open (``mid_range`` in ``signoff/pending``).
    * - R2
      - high
      - A preamp gain of 8 needs a pair of 50 to 230 um, whose gate charge pushes the top node past its budget and pulls full scale inside the ±1.14 V test points.

@@ -16,20 +16,22 @@ The converter samples on the top plates of two split-capacitor DACs, each two 5-
 
 ## Results
 
-Figures from `signoff sim signoff/adc.toml BENCH --corner CORNER` on the schematic (no block is drawn yet), one run each, made while the design closed on 2026-12-21. CI repeats every row at each of its corners with `signoff run`.
+Figures from the sign-off run of CI (`signoff run signoff/adc.toml` in a clean clone, 2026-12-21), all on the schematic, since no block is drawn yet.
 
 | Row | Figure | Limit | tt_1v80_27C | ss_1v62_m40C | ss_1v62_125C | ff_1v98_125C |
 |---|---|---|---|---|---|---|
-| dc_linearity_tt, dc_linearity | dc.inl_lsb (two inputs 3/8 LSB either side of 15 to 17 code centres) | at most 1 LSB | 1 | 1 | 1 | 1 |
-| | dc.offset_lsb | reported | 0.035 | 0.010 | 0.070 | 0.134 |
+| dc_linearity_tt, dc_linearity | dc.inl_lsb (two inputs 3/8 LSB either side of 15 code centres) | at most 1 LSB | 1 | 1 | 1 | 1 |
+| | dc.offset_lsb | reported | 0.062 | 0.065 | 0.124 | 0.134 |
 | | dc.gain_error_lsb | reported | -15.8 | -10.2 | -16.9 | -26.3 |
 | wakeup | wake.first_valid_us | at most 5 us | 2.064 | 2.064 | 2.064 | 2.064 |
 | pd_current | pd.analog_ua | at most 2 uA | | | | 0.0035 |
 | | pd.logic_ua (controller and interface cells, on transistors) | reported | | | | 0.20 |
 | power | power.total_uw | at most 180 uW | 42.9 | | | |
 | noise | noise.input_lsb (estimate: .noise of preamp and latch, plus kT/C of the schematic array) | at most 0.3 LSB | 0.103 | 0.087 | 0.119 | 0.178 |
-| bridge_parasitic | bridge.parasitic_units (schematic, 8 fF wire estimate; the row wants the extracted array) | at most 0.4 | 0.113 | | | |
+| bridge_parasitic | bridge.parasitic_units (schematic, 8 fF wire estimate; the row wants the extracted array) | at most 0.4 | 0.113 | 0.098 | 0.095 | 0.130 |
 | bias_startup | startup.settle_us | at most 1 us | 0.282 | 0.343 | 0.341 | 0.255 |
+| preamp_input_charge (own) | preamp.qin_ff | at most 25 fF | 21.3 | 16.0 | 22.6 | 23.6 |
+| preamp_tail_margin (own) | preamp.tail_margin_mv | at least 50 mV | | 193 | | |
 
 The model rows (model_sndr, model_inl, model_sfdr, model_agreement) and the logic rows (logic_bench, logic_reset and the flow's slack and violations) have no bench yet.
 
@@ -46,7 +48,7 @@ make converter
 make test
 ```
 
-`make signoff` runs the whole sign-off (several CPU-hours of transistor runs, about 20 minutes on 8 cores), and `.ci/run` is what CI runs.
+`make signoff` runs the whole sign-off (about six CPU-hours of transistor runs, 35 minutes on 8 cores), and `.ci/run` is what CI runs.
 
 ## Layout of the project
 
