@@ -229,6 +229,7 @@ class Runner:
         self.glitch_range[0] = min(self.glitch_range[0], values["glitch_min_p"], values["glitch_min_n"])
         self.glitch_range[1] = max(self.glitch_range[1], values["glitch_max_p"], values["glitch_max_n"])
 
+
 def signoff_environment(bench):
     """The corner's files and values that signoff hands a command bench."""
     names = ("header", "netlist", "dir", "vdd", "vref", "corner")
@@ -244,15 +245,16 @@ def signoff_environment(bench):
 def measures(log, names):
     """Values of named .meas results in an ngspice log; a missing or failed one is an error."""
     values = {}
-    for line in log.splitlines():
-        parts = line.replace("=", " = ").split()
-        if len(parts) >= 3 and parts[1] == "=" and parts[0] in names:
-            values[parts[0]] = float(parts[2])
+    failed = set()
     for line in log.splitlines():
         words = line.split()
         if len(words) >= 3 and words[0] == "meas" and line.rstrip().endswith("failed!"):
-            values.pop(words[2], None)
-    failed = [name for name in names if name not in values]
-    if failed:
-        raise RuntimeError(f"measures missing or failed: {', '.join(failed)}")
-    return values
+            failed.add(words[2])
+            continue
+        parts = line.replace("=", " = ").split()
+        if len(parts) >= 3 and parts[1] == "=" and parts[0] in names:
+            values[parts[0]] = float(parts[2])
+    missing = [name for name in names if name not in values or name in failed]
+    if missing:
+        raise RuntimeError(f"measures missing or failed: {', '.join(missing)}")
+    return {name: values[name] for name in names}
