@@ -6,7 +6,7 @@ KIT_SPICE = $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice
 KIT_LIB_TT = $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CORNER ?= tt_1v80_27C
 
-.PHONY: all rtl synth tables test converter signoff clean
+.PHONY: all rtl synth tables test converter signoff crossings clean
 
 all: rtl synth tables
 
@@ -28,11 +28,13 @@ build/rtl/sar_ctrl_cells.v: rtl/sar_ctrl.sv rtl/synth.ys
 build/rtl/sar_ctrl_cells.spice: build/rtl/sar_ctrl_cells.v scripts/cells_to_spice.py
 	$(PYTHON) scripts/cells_to_spice.py $< $(KIT_SPICE) $@
 
-# gm/ID tables
+# gm/ID, driver settling and array mismatch tables
 tables: build/sizing/tables.done
 
-build/sizing/tables.done: sizing/gmid.py
+build/sizing/tables.done: sizing/gmid.py sizing/drivers.py sizing/mismatch.py
 	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/drivers.py
+	$(PYTHON) sizing/mismatch.py | tee build/sizing/mismatch.txt
 	touch $@
 
 test:
@@ -41,7 +43,20 @@ test:
 
 # the converter at one corner, printing its codes
 converter: rtl synth
+	$(PYTHON) -m pip install -q -r requirements.txt
 	signoff sim signoff/adc.toml codes --corner $(CORNER)
+
+# every block's shortest bench and the converter's codes and wake-up at the crossings
+CROSSINGS = ss_1v62_m40C_rclow ff_1v62_125C ff_1v98_m40C ff_1v98_125C_rchigh
+CROSSING_BENCHES = bias preamp strongarm startup bootstrap weights bridge codes wake
+
+crossings: rtl synth
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
+	done; done
 
 signoff: all
 	signoff run signoff/adc.toml

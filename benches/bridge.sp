@@ -24,7 +24,7 @@ vmid mid 0 dc 0.3 ac 1
 
 * lone unit at the same corner for the unit value
 vunit unit 0 dc 0.3 ac 1
-xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 .control
 set num_threads=1

@@ -22,11 +22,11 @@ def main():
     runner = converter.Runner(env["dir"], env["header"], env["netlist"], ROOT, env["vdd"], vref)
 
     # find both end transitions to 1/8 LSB, one search a process
-    # The top-node parasitic attenuates the DAC but not the input, so the
-    # transitions sit 1.0 to 2.6 % inside their ideal places over the corners
-    # (schematic runs). A bracket that misses is widened by the search.
+    # The top-node parasitic attenuates the DAC but not the input, so the transitions sit inside
+    # their ideal places by the corner's own attenuation, which a short run of the core gives.
+    scale = runner.attenuation()
+    print(f"dc {env['corner']}: attenuation {scale:.5f}", file=sys.stderr)
     first, last = linearity.ideal_transitions(vref)
-    scale = 0.982
     brackets = {
         1: (first * scale - BRACKET_LSB * lsb / 2, first * scale + BRACKET_LSB * lsb / 2),
         linearity.LAST_CODE: (last * scale - BRACKET_LSB * lsb / 2, last * scale + BRACKET_LSB * lsb / 2),
@@ -57,10 +57,17 @@ def main():
     print(f"inl_lsb = {linearity.inl_figure(placed, outputs)}")
     print(f"offset_lsb = {line.offset_lsb():.4f}")
     print(f"gain_error_lsb = {line.gain_error_lsb():.4f}")
-    print(f"mid_min_v = {runner.mid_range[0]:.4f}")
-    print(f"mid_max_v = {runner.mid_range[1]:.4f}")
-    print(f"mid_glitch_min_v = {runner.glitch_range[0]:.4f}")
-    print(f"mid_glitch_max_v = {runner.glitch_range[1]:.4f}")
+    extremes = runner.extremes
+    print(f"top_min_v = {extremes.decide['top'][0]:.4f}")
+    print(f"top_max_v = {extremes.decide['top'][1]:.4f}")
+    print(f"mid_min_v = {extremes.decide['mid'][0]:.4f}")
+    print(f"mid_max_v = {extremes.decide['mid'][1]:.4f}")
+    print(f"plate_min_v = {extremes.decide['plate'][0]:.4f}")
+    print(f"plate_max_v = {extremes.decide['plate'][1]:.4f}")
+    print(f"preset_min_v = {extremes.preset[0]:.4f}")
+    print(f"preset_max_v = {extremes.preset[1]:.4f}")
+    print(f"vref_error_lsb = {extremes.vref_error / lsb:.4f}")
+    print(f"attenuation = {scale:.5f}")
     print(f"crossover_lsb = {max(crossovers.values(), default=0.0) / lsb:.4f}")
     print(f"frames = {runner.frames}")
     print(f"cpu_s = {runner.cpu_seconds:.1f}")

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mossplit import converter  # noqa: E402
+from mossplit import converter, supplies  # noqa: E402
 
 PD_NS = 1500.0
 CLOCK_AFTER_PD = 3
@@ -39,11 +39,13 @@ meas tran pd_a_end find v(pd_a) at={stop:.1f}n"""
     if values["pd_a_end"] < env["vdd"] / 2:
         raise SystemExit(f"pd: pd_a is low at the end of the sleep ({values['pd_a_end']:.3f} V)")
 
-    # currents drawn from the supplies read negative in ngspice
-    analog = -(values["i_avdd"] + values["i_vref"]) * 1e6
-    logic = -(values["i_dvdd"] + values["i_logic"]) * 1e6
-    print(f"pd {env['corner']}: avdd {-values['i_avdd'] * 1e6:.4f} uA, vref {-values['i_vref'] * 1e6:.4f} uA, "
-          f"interface {-values['i_dvdd'] * 1e6:.4f} uA, controller {-values['i_logic'] * 1e6:.4f} uA", file=sys.stderr)
+    # currents that each supply delivers
+    drawn = {name: supplies.drawn_amps(values[f"i_{name}"], name) * 1e6
+             for name in ("avdd", "vref", "dvdd", "logic")}
+    analog = drawn["avdd"] + drawn["vref"]
+    logic = drawn["dvdd"] + drawn["logic"]
+    print(f"pd {env['corner']}: avdd {drawn['avdd']:.4f} uA, vref {drawn['vref']:.4f} uA, "
+          f"interface {drawn['dvdd']:.4f} uA, controller {drawn['logic']:.4f} uA", file=sys.stderr)
     print(f"analog_ua = {analog:.4f}")
     print(f"logic_ua = {logic:.4f}")
     print(f"cpu_s = {runner.cpu_seconds:.1f}")

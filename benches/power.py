@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mossplit import converter  # noqa: E402
+from mossplit import converter, supplies  # noqa: E402
 
 MEASURED_FRAMES = 2
 INPUTS_V = [0.3, -0.7]
@@ -32,10 +32,13 @@ meas tran first_valid when v(valid)={env['vdd'] / 2} rise=1"""
     _, log = runner.run("power", deck)
     values = converter.measures(log, ["i_avdd", "i_vref", "i_dvdd", "i_logic", "first_valid"])
 
-    # supply currents read negative in ngspice
-    avdd = -values["i_avdd"] * env["vdd"] * 1e6
-    dvdd = -(values["i_dvdd"] + values["i_logic"]) * env["vdd"] * 1e6
-    vref = -values["i_vref"] * env["vref"] * 1e6
+    # power that each supply delivers
+    watts = supplies.power_watts(
+        {"avdd": values["i_avdd"], "dvdd": values["i_dvdd"], "logic": values["i_logic"], "vref": values["i_vref"]},
+        {"avdd": env["vdd"], "dvdd": env["vdd"], "logic": env["vdd"], "vref": env["vref"]})
+    avdd = watts["avdd"] * 1e6
+    dvdd = (watts["dvdd"] + watts["logic"]) * 1e6
+    vref = watts["vref"] * 1e6
     print(f"power {env['corner']}: avdd {avdd:.2f} uW, dvdd {dvdd:.2f} uW, vref {vref:.2f} uW", file=sys.stderr)
     print(f"avdd_uw = {avdd:.3f}")
     print(f"dvdd_uw = {dvdd:.3f}")

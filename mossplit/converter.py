@@ -11,6 +11,10 @@ CLOCK_NS = 125.0
 FRAME_NS = 16 * CLOCK_NS
 FIRST_EDGE_NS = 62.5
 RESET_RELEASE_NS = 250.0
+TRACK_RISE_NS = 100.0
+TRACK_FALL_NS = 400.0
+ATTENUATION_STEP_NS = 500.0
+ATTENUATION_SETTLE_NS = 100.0
 COSIM_VVP = "build/rtl/sar_ctrl_cosim.vvp"
 CELLS_NETLIST = "build/rtl/sar_ctrl_cells.spice"
 
@@ -86,10 +90,12 @@ def supplies_block():
     return f"""* supplies
 vavdd avdd 0 {{vdd}}
 vdvdd dvdd 0 {{vdd}}
-* reference from the board through its source resistance and decoupling
+* reference: board source and decoupling, then bond wire and package to the macro
 vref_src vref_board 0 {{vref}}
-rref vref_board vref 2
-cref vref_board 0 10n
+rref vref_board vref_pin 1
+cref vref_pin 0 100n
+rref_package vref_pin vref_bond 0.2
+lref_package vref_bond vref 1n
 * reset falls, spans two clock edges and releases between edges
 vrst rst_src 0 pwl(0 {{vdd}} 5n {{vdd}} 5.1n 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {{vdd}})
 rrst rst_src rst_n_pin 50
@@ -142,30 +148,125 @@ set wr_vecnames
 """
 
 
-def mid_measures(count):
-    """Mid-node extremes over each frame's decisions (cycles 5 to 14) and over the whole run."""
-    lines = []
-    for index in range(count):
-        window = f"from={frame_start_ns(index) + 5 * CLOCK_NS}n to={frame_start_ns(index) + 15 * CLOCK_NS}n"
-        for side in ("p", "n"):
-            lines.append(f"meas tran mid_min_{side}{index} min v(xcore.mid_{side}) {window}")
-            lines.append(f"meas tran mid_max_{side}{index} max v(xcore.mid_{side}) {window}")
-    after_sample = f"from={frame_start_ns(0) + 5 * CLOCK_NS}n"
-    for side in ("p", "n"):
-        lines.append(f"meas tran glitch_min_{side} min v(xcore.mid_{side}) {after_sample}")
-        lines.append(f"meas tran glitch_max_{side} max v(xcore.mid_{side}) {after_sample}")
+ARRAY_NODES = {
+    "top": ["xcore.top_p", "xcore.top_n"],
+    "mid": ["xcore.mid_p", "xcore.mid_n"],
+    "plate": [f"xcore.xdac_{side}.b{bit}" for side in ("p", "n") for bit in range(9, -1, -1)],
+}
+STROBE_WINDOW_NS = 1.0
+
+
+def window_mask(windows):
+    """An ngspice expression that is 1 inside any of the (from, to) windows in ns and 0 elsewhere."""
+    return " + ".join(f"(time ge {start:.3f}e-9)*(time lt {stop:.3f}e-9)" for start, stop in windows)
+
+
+def array_measures(count):
+    """Extremes of every array node over the decisions and over the return to preset, and the
+    largest reference error just before a strobe, for a run of count frames."""
+    decisions = [(frame_start_ns(k) + 5 * CLOCK_NS, frame_start_ns(k) + 15 * CLOCK_NS) for k in range(count)]
+    presets = [(frame_start_ns(k) + 15 * CLOCK_NS, frame_start_ns(k) + 16 * CLOCK_NS) for k in range(count)]
+    strobes = [(frame_start_ns(k) + c * CLOCK_NS + CLOCK_NS / 2 - STROBE_WINDOW_NS,
+                frame_start_ns(k) + c * CLOCK_NS + CLOCK_NS / 2)
+               for k in range(count) for c in range(5, 15)]
+    lines = [f"let decide = {window_mask(decisions)}",
+             f"let preset = {window_mask(presets)}",
+             f"let strobe = {window_mask(strobes)}"]
+    for group, nodes in ARRAY_NODES.items():
+        for index, node in enumerate(nodes):
+            name = f"{group}{index}"
+            lines += [f"let {name}_lo = vecmin(v({node})*decide + 9*(1-decide))",
+                      f"let {name}_hi = vecmax(v({node})*decide - 9*(1-decide))",
+                      f"let {name}_plo = vecmin(v({node})*preset + 9*(1-preset))",
+                      f"let {name}_phi = vecmax(v({node})*preset - 9*(1-preset))",
+                      f'echo "{name}_lo = $&{name}_lo"', f'echo "{name}_hi = $&{name}_hi"',
+                      f'echo "{name}_plo = $&{name}_plo"', f'echo "{name}_phi = $&{name}_phi"']
+    lines += ["let vref_drop = vecmax(abs(v(vref) - v(vref_board))*strobe)",
+              'echo "vref_drop = $&vref_drop"']
     return "\n".join(lines)
+
+
+def array_saves():
+    return " ".join(node for nodes in ARRAY_NODES.values() for node in nodes) + " vref vref_board"
 
 
 def dc_deck(header, netlist, root, inputs, common_mode=0.6):
     """A deck that converts one DC input a frame and writes the codes."""
     stop = frame_start_ns(len(inputs)) + 40.0
     body = clock_source() + pd_source([(0, 0)]) + inputs_block(inputs, common_mode)
-    control = f"""save {' '.join(CODE_OUTPUTS)} xcore.mid_p xcore.mid_n
+    control = f"""save {' '.join(CODE_OUTPUTS)} {array_saves()}
 tran 1n {stop:.1f}n
-{mid_measures(len(inputs))}
+{array_measures(len(inputs))}
 wrdata codes.txt {' '.join(CODE_OUTPUTS)}"""
     return deck("converter DC frames", header, netlist, root, body, control)
+
+
+class Extremes:
+    """Lowest and highest value of each array group, over the decisions and the preset return."""
+
+    def __init__(self):
+        self.decide = {group: [float("inf"), float("-inf")] for group in ARRAY_NODES}
+        self.preset = [float("inf"), float("-inf")]
+        self.vref_error = 0.0
+
+    def update(self, log):
+        names = [f"{group}{index}_{kind}" for group, nodes in ARRAY_NODES.items()
+                 for index in range(len(nodes)) for kind in ("lo", "hi", "plo", "phi")]
+        values = measures(log, names + ["vref_drop"])
+        for group, nodes in ARRAY_NODES.items():
+            for index in range(len(nodes)):
+                name = f"{group}{index}"
+                self.decide[group][0] = min(self.decide[group][0], values[f"{name}_lo"])
+                self.decide[group][1] = max(self.decide[group][1], values[f"{name}_hi"])
+                self.preset[0] = min(self.preset[0], values[f"{name}_plo"])
+                self.preset[1] = max(self.preset[1], values[f"{name}_phi"])
+        self.vref_error = max(self.vref_error, values["vref_drop"])
+
+
+def attenuation_deck(header, netlist, root):
+    """The core with its logic held at preset: the top nodes are sampled at the common mode, then
+    the MSB plates of both sides switch, as in the first decision."""
+    preset = {f"dp{bit}": (bit != 9) for bit in range(10)} | {f"dn{bit}": (bit == 9) for bit in range(10)}
+    sources = []
+    for name, high in sorted(preset.items()):
+        if name in ("dp9", "dn9"):
+            start, stop = ("0", "{vdd}") if name == "dp9" else ("{vdd}", "0")
+            sources.append(f"v{name} {name} 0 pwl(0 {start} {ATTENUATION_STEP_NS}n {start} "
+                           f"{ATTENUATION_STEP_NS + 0.1}n {stop})")
+        else:
+            sources.append(f"v{name} {name} 0 {'{vdd}' if high else 0}")
+    # Hold track low first, as reset does, so that the boost capacitors charge before the sample.
+    body = f"""* logic held at preset, track from {TRACK_RISE_NS} to {TRACK_FALL_NS} ns
+vpd_a pd_a 0 0
+vtrack track 0 pwl(0 0 {TRACK_RISE_NS}n 0 {TRACK_RISE_NS + 0.1}n {{vdd}} {TRACK_FALL_NS}n {{vdd}} {TRACK_FALL_NS + 0.1}n 0)
+vtrack_b track_b 0 pwl(0 {{vdd}} {TRACK_RISE_NS}n {{vdd}} {TRACK_RISE_NS + 0.1}n 0 {TRACK_FALL_NS}n 0 {TRACK_FALL_NS + 0.1}n {{vdd}})
+vclk_cmp clk_cmp 0 0
+{chr(10).join(sources)}
+vinp_src vinp_src 0 0.6
+rinp vinp_src vinp 100
+vinn_src vinn_src 0 0.6
+rinn vinn_src vinn 100
+"""
+    before = ATTENUATION_STEP_NS - 1.0
+    after = ATTENUATION_STEP_NS + ATTENUATION_SETTLE_NS
+    control = f"""save xcore.top_p xcore.top_n
+tran 1n {after + 1.0:.1f}n
+let top_diff = v(xcore.top_p) - v(xcore.top_n)
+meas tran top_before find top_diff at={before:.1f}n
+meas tran top_after find top_diff at={after:.1f}n"""
+    return f"""attenuation of the DAC at the top nodes
+.include {header}
+.include {netlist}
+{core_block(root)}
+{supplies_block()}
+{body}
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
 
 
 class Runner:
@@ -181,25 +282,35 @@ class Runner:
         self.count = 0
         self.frames = 0
         self.lock = threading.Lock()
-        self.mid_range = [float("inf"), float("-inf")]
-        self.glitch_range = [float("inf"), float("-inf")]
+        self.extremes = Extremes()
         self.cpu_seconds = 0.0
 
     def run(self, name, deck):
-        """Run one deck; fail on any ngspice error."""
+        """Run one deck; fail on any ngspice error. Only this run's own CPU time is counted."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(deck)
-        before = os.times()
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                capture_output=True, text=True)
-        after = os.times()
-        self.cpu_seconds += after.children_user - before.children_user
-        (folder / "run.log").write_text(result.stdout + result.stderr)
-        log = result.stdout + result.stderr
-        if result.returncode != 0 or "error" in log.lower():
-            raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode})")
+        with open(folder / "run.log", "w") as log_file:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                       stdout=log_file, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.cpu_seconds += usage.ru_utime + usage.ru_stime
+        log = (folder / "run.log").read_text()
+        if process.returncode != 0 or "error" in log.lower():
+            raise RuntimeError(f"ngspice failed in {folder} (exit {process.returncode})")
         return folder, log
+
+    def attenuation(self):
+        """Differential top-node step of the MSB over vref: 1 for an ideal array, less with the
+        top node's own parasitic."""
+        _, log = self.run("attenuation", attenuation_deck(self.header, self.netlist, self.root))
+        values = measures(log, ["top_before", "top_after"])
+        scale = (values["top_before"] - values["top_after"]) / self.vref
+        if not 0.9 < scale < 1.05:
+            raise RuntimeError(f"attenuation {scale:.4f} is outside any working array's range")
+        return scale
 
     def convert(self, inputs):
         """Codes of the given differential inputs, after one warm-up frame."""
@@ -211,23 +322,12 @@ class Runner:
         folder, log = self.run(name,
                                dc_deck(self.header, self.netlist, self.root, frames_in))
         with self.lock:
-            self.track_mid(log, len(frames_in))
+            self.extremes.update(log)
         table = frames.read_table(folder / "codes.txt")
         codes = frames.codes_at_strobes(table, self.vdd / 2, CLOCK_NS * 1e-9 / 2)
         if len(codes) != len(frames_in):
             raise RuntimeError(f"{folder}: {len(frames_in)} frames but {len(codes)} valid strobes")
         return codes[1:]
-
-    def track_mid(self, log, count):
-        """Keep the mid-node extremes of a run: during decisions, and anywhere."""
-        names = [f"mid_{kind}_{side}{index}" for index in range(count)
-                 for kind in ("min", "max") for side in ("p", "n")]
-        glitch = [f"glitch_{kind}_{side}" for kind in ("min", "max") for side in ("p", "n")]
-        values = measures(log, names + glitch)
-        self.mid_range[0] = min([self.mid_range[0]] + [values[n] for n in names if "_min_" in n])
-        self.mid_range[1] = max([self.mid_range[1]] + [values[n] for n in names if "_max_" in n])
-        self.glitch_range[0] = min(self.glitch_range[0], values["glitch_min_p"], values["glitch_min_n"])
-        self.glitch_range[1] = max(self.glitch_range[1], values["glitch_max_p"], values["glitch_max_n"])
 
 
 def signoff_environment(bench):

@@ -35,10 +35,14 @@ def codes_at_strobes(table, threshold, settle):
     missing = [name for name in ["time", "valid"] + CODE_NODES if name not in table]
     if missing:
         raise ValueError(f"missing columns: {', '.join(missing)}")
+    if not settle > 0:
+        raise ValueError(f"settle time {settle} must be positive")
     time = table["time"]
     codes = []
     for at in strobes(time, table["valid"], threshold):
-        index = min(np.searchsorted(time, at + settle), len(time) - 1)
+        if at + settle > time[-1]:
+            raise ValueError(f"the record ends {time[-1]:.4g} s, inside the settle window of the strobe at {at:.4g} s")
+        index = np.searchsorted(time, at + settle)
         bits = [int(table[name][index] > threshold) for name in CODE_NODES]
         codes.append(int("".join(map(str, bits)), 2))
     return codes

@@ -33,17 +33,23 @@ def net_name(text):
 
 
 def module_ports(verilog):
+    """Module name and its ports in the order of the module header, buses bit by bit."""
     header = re.search(r"module\s+(\w+)\s*\((.*?)\);", verilog, re.S)
     if not header:
         raise ValueError("no module header")
-    names = []
+    widths = {}
     for match in re.finditer(r"^\s*(input|output)\s+(?:wire\s+)?(?:\[(\d+):(\d+)\]\s+)?(\w+)\s*;", verilog, re.M):
         _, high, low, name = match.groups()
         if high is None:
-            names.append(name)
+            widths[name] = [name]
         else:
             step = -1 if int(high) >= int(low) else 1
-            names += [f"{name}{bit}" for bit in range(int(high), int(low) + step, step)]
+            widths[name] = [f"{name}{bit}" for bit in range(int(high), int(low) + step, step)]
+    names = []
+    for port in (word.strip() for word in header.group(2).split(",")):
+        if port not in widths:
+            raise ValueError(f"port {port} of the header has no input or output declaration")
+        names += widths[port]
     return header.group(1), names
 
 

@@ -53,3 +53,15 @@ def test_a_constant_or_an_assign_fails():
 def test_an_empty_netlist_fails():
     with pytest.raises(ValueError):
         cells_to_spice.convert("module top(a);\n  input a;\nendmodule\n", PORTS)
+
+
+def test_ports_follow_the_module_header_not_the_declarations():
+    netlist = NETLIST.replace("module top(a, y);", "module top(y, a);")
+    text, _ = cells_to_spice.convert(netlist, PORTS)
+    assert text.splitlines()[1] == ".subckt top y a1 a0 dvdd vss"
+
+
+def test_a_header_port_without_a_declaration_fails():
+    netlist = NETLIST.replace("module top(a, y);", "module top(a, y, z);")
+    with pytest.raises(ValueError, match="z"):
+        cells_to_spice.convert(netlist, PORTS)

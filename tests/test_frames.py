@@ -7,7 +7,7 @@ from mossplit import converter, frames
 
 
 def write_table(path, strobes, codes, vdd=1.8):
-    time = np.arange(0, 3000e-9, 1e-9)
+    time = np.arange(0, max(3000e-9, max(strobes, default=0) + 300e-9), 1e-9)
     columns = {"valid": np.zeros_like(time)}
     for name in frames.CODE_NODES:
         columns[name] = np.zeros_like(time)
@@ -63,28 +63,103 @@ def test_input_steps_at_each_frame_start():
     assert negative[1] == "0.5500000"
 
 
-def mid_log(p_min, p_max, n_min, n_max, glitch):
-    lines = [f"mid_min_p0 = {p_min}", f"mid_max_p0 = {p_max}", f"mid_min_n0 = {n_min}", f"mid_max_n0 = {n_max}"]
-    lines += [f"glitch_min_p = {glitch[0]}", f"glitch_max_p = {glitch[1]}",
-              f"glitch_min_n = {glitch[0]}", f"glitch_max_n = {glitch[1]}"]
+def array_log(low, high, preset, vref_drop):
+    lines = []
+    for group, nodes in converter.ARRAY_NODES.items():
+        for index in range(len(nodes)):
+            lines += [f"{group}{index}_lo = {low[group] if index == 1 else 0.5}",
+                      f"{group}{index}_hi = {high[group] if index == 0 else 0.6}",
+                      f"{group}{index}_plo = {preset[0] if group == 'plate' and index == 7 else 0.1}",
+                      f"{group}{index}_phi = {preset[1] if group == 'mid' and index == 0 else 0.9}"]
+    lines.append(f"vref_drop = {vref_drop}")
     return "\n".join(lines) + "\n"
 
 
-def test_mid_range_keeps_the_extremes_in_either_order():
-    runner = converter.Runner(".", "h", "n", ".", 1.8, 1.2)
-    runner.track_mid(mid_log(-0.01, 1.0, 0.2, 1.21, (-0.1, 1.3)), 1)
-    runner.track_mid(mid_log(0.0, 1.1, -0.03, 1.19, (-0.2, 1.25)), 1)
-    assert runner.mid_range == [-0.03, 1.21]
-    assert runner.glitch_range == [-0.2, 1.3]
+def test_extremes_keep_each_group_apart_in_either_order():
+    extremes = converter.Extremes()
+    extremes.update(array_log({"top": 0.1, "mid": -0.05, "plate": -0.3}, {"top": 1.1, "mid": 1.25, "plate": 1.5},
+                              (-0.8, 1.4), 2e-4))
+    extremes.update(array_log({"top": 0.2, "mid": -0.08, "plate": -0.2}, {"top": 1.0, "mid": 1.28, "plate": 1.4},
+                              (-0.9, 1.3), 1e-4))
+    assert extremes.decide["top"] == [0.1, 1.1]
+    assert extremes.decide["mid"] == [-0.08, 1.28]
+    assert extremes.decide["plate"] == [-0.3, 1.5]
+    assert extremes.preset == [-0.9, 1.4]
+    assert extremes.vref_error == 2e-4
     with pytest.raises(RuntimeError):
-        runner.track_mid("mid_min_p0 = 0.0\n", 1)
+        extremes.update("top0_lo = 0.0\n")
 
 
-def test_mid_windows_cover_each_frame():
-    text = converter.mid_measures(2)
-    assert text.count("meas tran mid_min_p") == 2
+def test_array_windows_cover_the_decisions_and_the_preset_return():
+    text = converter.array_measures(2)
     start = converter.frame_start_ns(1) + 5 * converter.CLOCK_NS
-    assert f"mid_min_p1 min v(xcore.mid_p) from={start}n" in text
+    stop = converter.frame_start_ns(1) + 15 * converter.CLOCK_NS
+    decide = text.splitlines()[0]
+    assert f"(time ge {start:.3f}e-9)*(time lt {stop:.3f}e-9)" in decide
+    assert decide.count("time ge") == 2
+    preset = text.splitlines()[1]
+    assert f"(time ge {stop:.3f}e-9)*(time lt {stop + converter.CLOCK_NS:.3f}e-9)" in preset
+    strobe = text.splitlines()[2]
+    assert strobe.count("time ge") == 20
+    first_strobe = converter.frame_start_ns(0) + 5.5 * converter.CLOCK_NS
+    assert f"(time lt {first_strobe:.3f}e-9)" in strobe
+    for node in converter.ARRAY_NODES["plate"]:
+        assert f"v({node})" in text
+
+
+def strobe_table(settled_code, late_code, vdd=1.8):
+    """valid rises at 500 ns; the code settles 10 ns later and changes again 100 ns after the rise."""
+    time = np.arange(0, 1000e-9, 0.5e-9)
+    table = {"time": time, "valid": np.where((time >= 500e-9) & (time < 625e-9), vdd, 0.0)}
+    for bit, name in enumerate(frames.CODE_NODES):
+        level = np.zeros_like(time)
+        for since, code in ((0.0, 1), (510e-9, settled_code), (600e-9, late_code)):
+            level[time >= since] = vdd if code >> (9 - bit) & 1 else 0.0
+        table[name] = level
+    return table
+
+
+def test_the_code_is_read_half_a_cycle_after_the_rising_edge():
+    table = strobe_table(700, 300)
+    settle = converter.CLOCK_NS * 1e-9 / 2
+    assert frames.codes_at_strobes(table, 0.9, settle) == [700]
+    assert frames.codes_at_strobes(table, 0.9, 2 * settle) != [700]
+    with pytest.raises(ValueError):
+        frames.codes_at_strobes(table, 0.9, 0.0)
+    falling = dict(table, valid=1.8 - table["valid"])
+    assert frames.codes_at_strobes(falling, 0.9, settle) != [700]
+
+
+def test_a_record_that_ends_inside_the_settle_window_fails():
+    table = strobe_table(700, 300)
+    short = {name: column[table["time"] < 540e-9] for name, column in table.items()}
+    with pytest.raises(ValueError, match="settle window"):
+        frames.codes_at_strobes(short, 0.9, 62.5e-9)
+
+
+def fake_run(strobe_count):
+    def run(self, name, deck):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        starts = [converter.frame_start_ns(k) * 1e-9 + 15 * converter.CLOCK_NS * 1e-9 for k in range(strobe_count)]
+        write_table(folder / "codes.txt", starts, [100 + k for k in range(strobe_count)])
+        return folder, array_log({"top": 0.1, "mid": 0.0, "plate": 0.0}, {"top": 1.0, "mid": 1.2, "plate": 1.2},
+                                 (0.0, 1.2), 0.0)
+    return run
+
+
+def test_convert_drops_the_warm_up_frame(tmp_path, monkeypatch):
+    monkeypatch.setattr(converter.Runner, "run", fake_run(3))
+    runner = converter.Runner(tmp_path, "h", "n", ".", 1.8, 1.2)
+    assert runner.convert([0.1, 0.2]) == [101, 102]
+    assert runner.frames == 3
+
+
+def test_convert_fails_on_a_missing_strobe(tmp_path, monkeypatch):
+    monkeypatch.setattr(converter.Runner, "run", fake_run(2))
+    runner = converter.Runner(tmp_path, "h", "n", ".", 1.8, 1.2)
+    with pytest.raises(RuntimeError, match="valid strobes"):
+        runner.convert([0.1, 0.2])
 
 
 def test_measures_are_read_and_failures_caught():

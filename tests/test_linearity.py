@@ -82,10 +82,11 @@ def test_spread_codes():
         linearity.spread_codes(1)
 
 
-def measure(convert):
+def measure(convert, spread=None):
     found = linearity.search_transitions(convert, brackets(), LSB / 8)
     line = linearity.EndpointLine(found[1], found[1023], VREF)
-    placed = linearity.placed_inputs(line, linearity.spread_codes(17))
+    codes = linearity.spread_codes(17)
+    placed = linearity.placed_inputs(line, codes) if spread is None else linearity.placed_inputs(line, codes, spread)
     return linearity.inl_figure(placed, convert([v for _, v in placed]))
 
 
@@ -97,6 +98,12 @@ def test_inl_of_an_ideal_converter_is_zero():
 def test_inl_catches_a_bump_between_one_and_one_and_a_half(size, figure):
     code = linearity.spread_codes(17)[8]
     assert measure(converter(bow=(code, size))) == figure
+
+
+def test_the_spread_of_three_eighths_tells_a_bump_of_1_2_lsb_from_one():
+    code = linearity.spread_codes(17)[8]
+    assert measure(converter(bow=(code, 1.2))) == 2
+    assert measure(converter(bow=(code, 1.2)), spread=3 / 16) == 1
 
 
 def test_inl_worst_is_found_in_either_order():
