@@ -8,7 +8,7 @@ CORNER ?= tt_1v80_27C
 
 .PHONY: all rtl synth tables test converter signoff crossings clean
 
-all: rtl synth tables
+all: rtl synth tables layout
 
 # controller for d_cosim
 rtl: build/rtl/sar_ctrl_cosim.vvp
@@ -37,6 +37,14 @@ build/sizing/tables.done: sizing/gmid.py sizing/drivers.py sizing/mismatch.py
 	$(PYTHON) sizing/mismatch.py | tee build/sizing/mismatch.txt
 	touch $@
 
+# DAC array, with transistors from the kit's Magic generators
+.PHONY: layout
+layout: build/gds/cdac.gds
+
+build/gds/cdac.gds: layout/cdac.py
+	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) layout/cdac.py
+
 test:
 	$(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
@@ -47,16 +55,17 @@ converter: rtl synth
 	signoff sim signoff/adc.toml codes --corner $(CORNER)
 
 # every block's shortest bench and the converter's codes and wake-up at the crossings
-CROSSINGS = ss_1v62_m40C_rclow ff_1v62_125C ff_1v98_m40C ff_1v98_125C_rchigh
+CROSSINGS = ss_1v62_m40C_rclow,ff_1v62_125C,ff_1v98_m40C,ff_1v98_125C_rchigh
 CROSSING_BENCHES = bias preamp strongarm startup bootstrap weights bridge codes wake
 
 crossings: rtl synth
 	$(PYTHON) -m pip install -q -r requirements.txt
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	    echo "== $$bench at $$corner"; \
-	    signoff sim crossings/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
-	done; done
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench"; \
+	    signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) > build/crossings/$$bench.log 2>&1 || status=1; \
+	    cat build/crossings/$$bench.log; \
+	done; exit $$status
 
 signoff: all
 	signoff run signoff/adc.toml

@@ -16,9 +16,6 @@ vd1 d1 0 {vdd}
 vd0 d0 0 {vdd}
 xdac vref 0 top mid 0 track track_b d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cdac
 
-* estimated wire load on mid, as in the core, until the array is extracted
-cmid_wire mid 0 8f
-
 * drive mid with a small AC signal and read its charging current
 vmid mid 0 dc 0.3 ac 1
 

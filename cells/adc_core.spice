@@ -46,13 +46,10 @@ xbuf_dn0 dn0 vss vss dvdd dvdd dn0_a sky130_fd_sc_hd__buf_2
 * decision to logic
 xbuf_cmp latch_p vss vss dvdd dvdd cmp sky130_fd_sc_hd__buf_1
 
-* estimated wire loads, removed per block once it is drawn and extracted
-* top: routing to switch and preamp plus the bridge's met3 plate
-ctop_p top_p vss 15f
-ctop_n top_n vss 15f
-* mid: about 100 um of met2 inside the LSB block
-cmid_p mid_p vss 8f
-cmid_n mid_n vss 8f
+* estimated wire loads between blocks; the drawn array carries its own
+* top: about 100 um of met3 from the array's edge to the switch and the preamp
+ctop_p top_p vss 8f
+ctop_n top_n vss 8f
 * preamp to latch, about 40 um of met1
 cpre_p pre_p vss 4f
 cpre_n pre_n vss 4f

@@ -1,8 +1,9 @@
 * split-capacitor DAC, one side
 .subckt cdac vref vss top mid mid_rst track track_b d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 
-* 12 x 12 um MIM unit, about 297 fF. The kit draws 2.8 %·um / sqrt(W L) of mismatch on each
-* instance, 0.23 % here, which sets the size. Each unit is its own instance so that it draws its own.
+* 12 x 12 um MIM unit, 295 fF at tt. The kit draws each instance with a sigma of 0.47 %·um / sqrt(W L),
+* 0.039 % here, which keeps the pair's INL under 0.09 LSB in 99.9 % of samples (sizing/mismatch.py).
+* Each unit is its own instance so that it draws its own mismatch.
 * capm plate on the common node, met3 plate on the driven one
 * MSB half
 xc9_0 top b9 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -82,18 +83,20 @@ xc0_0 mid b0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xbridge mid top sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * mid reset gate
 xmid_n mid track mid_rst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its junction is part of the bridge-node parasitic
-xmid_p mid track_b mid_rst vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 9.5 pF still resets in under 100 ns of the 625 ns track
+xmid_p mid track_b mid_rst vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, mid only needs to reach its rail within the 625 ns track
 
 * bottom-plate drivers, inverting, from vref
 * The lvt PMOS keeps 0.6 V of overdrive from the 1.2 V vref at ss and -40 C, and a gate at dvdd turns it off.
-* Each driver's conductance follows its capacitance, and rise matches fall at ss_1v62_125C, where the lvt
-* PMOS at l=0.35 gives 9.7 kohm um and the NMOS 1.44 kohm um (sizing delay tables). The MSB half is
-* sized for R C of 3.9 ns on 16 units, inside the 4.3 ns that settles a plate to 0.1 LSB in 30 ns.
-* The LSB half runs at three times its matched conductance, so that the common jump when b9 and b8
-* switch together stays near 80 mV and keeps mid inside its window.
-* Wide devices are repeated 6 um instances, as they are drawn.
+* Each driver's conductance follows its capacitance, and rise matches fall at ss_1v62_125C. Into 16
+* grounded units, 12 um of lvt PMOS settles to 0.1 LSB in 31.8 ns and 1.8 um of NMOS in 34.0 ns
+* (sizing/drivers.py), time constants of 3.7 to 4.0 ns against the 4.3 ns that the 30 ns before
+* the strobe allows. The plate's real load, its units in series with the rest of the array, is smaller.
+* The LSB half runs at three times its matched conductance. When b9 falls and b8 rises, every array
+* node first jumps by the conductance-weighted step, 8/124 of vref with these sizes against 8/93 at
+* twice, which would take mid_n to the edge of its 1.3 V window.
+* Wide devices are repeated 6 um instances, drawn as 6 um fingers of one device.
 
-* b9, 16 units: 810 ohm
+* b9, 16 units
 xdp9_0 b9 d9 vref vref sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdp9_1 b9 d9 vref vref sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdn9 b9 d9 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
@@ -110,7 +113,7 @@ xdn6 b6 d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1
 xdp5 b5 d5 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xdn5 b5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* b4, 16 units behind the bridge: 270 ohm
+* b4, 16 units behind the bridge
 xdp4_0 b4 d4 vref vref sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdp4_1 b4 d4 vref vref sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdp4_2 b4 d4 vref vref sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
