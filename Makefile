@@ -28,11 +28,12 @@ build/rtl/sar_ctrl_cells.v: rtl/sar_ctrl.sv rtl/synth.ys
 build/rtl/sar_ctrl_cells.spice: build/rtl/sar_ctrl_cells.v scripts/cells_to_spice.py
 	$(PYTHON) scripts/cells_to_spice.py $< $(KIT_SPICE) $@
 
-# gm/ID, driver settling and array mismatch tables
+# gm/ID, driver settling, latch regeneration and array mismatch tables
 tables: build/sizing/tables.done
 
-build/sizing/tables.done: sizing/gmid.py sizing/drivers.py sizing/mismatch.py
+build/sizing/tables.done: sizing/gmid.py sizing/drivers.py sizing/latch.py sizing/mismatch.py
 	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/latch.py
 	$(PYTHON) sizing/drivers.py
 	$(PYTHON) sizing/mismatch.py | tee build/sizing/mismatch.txt
 	touch $@

@@ -3,12 +3,11 @@ preamp bench
 * supply and power-down
 vdd avdd 0 {vdd}
 vsup avdd avp 0
-vpd pd 0 pwl(0 0 5u 0 5.1u {vdd})
+vpd pd_src 0 pwl(0 0 5u 0 5.1u {vdd})
+rpd pd_src pd 1k
 
-* bias sink modelled as the bias block makes it
-ibref avdd nb pwl(0 5u 5u 5u 5.1u 0)
-xbd nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbo ibias nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias block
+xbias avdd 0 pd ibias bias
 
 * inputs through the source impedance
 * The ammeter vq also ramps inp from 0 to 1.2 V in the first 1.2 us of the transient.

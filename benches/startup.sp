@@ -3,18 +3,28 @@ bias start-up after power-down release and after a supply ramp
 * Release pd at 1 us with the supply already up
 vsup_wake avdd_wake 0 {vdd}
 vpd_wake pd_wake_src 0 pulse({vdd} 0 1u 100p 100p 20u 40u)
-rpd_wake pd_wake_src pd_wake 100
+rpd_wake pd_wake_src pd_wake 1k
 xwake avdd_wake 0 pd_wake out_wake bias
+
+* Load it with the preamp, inputs at the 0.6 V common mode
 vout_wake load_wake out_wake 0
-xload_wake load_wake load_wake avdd_wake avdd_wake sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vcm_wake cm_wake 0 0.6
+rip_wake cm_wake inp_wake 1k
+rin_wake cm_wake inn_wake 1k
+xpre_wake avdd_wake 0 pd_wake inp_wake inn_wake outp_wake outn_wake load_wake preamp
 
 * Ramp the supply from 0 to vdd over 10 us with pd held low
 vsup_ramp avdd_ramp 0 pwl(0 0 10u {vdd})
 vpd_ramp pd_ramp_src 0 0
-rpd_ramp pd_ramp_src pd_ramp 100
+rpd_ramp pd_ramp_src pd_ramp 1k
 xramp avdd_ramp 0 pd_ramp out_ramp bias
+
+* Load it with the preamp as well
 vout_ramp load_ramp out_ramp 0
-xload_ramp load_ramp load_ramp avdd_ramp avdd_ramp sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vcm_ramp cm_ramp 0 0.6
+rip_ramp cm_ramp inp_ramp 1k
+rin_ramp cm_ramp inn_ramp 1k
+xpre_ramp avdd_ramp 0 pd_ramp inp_ramp inn_ramp outp_ramp outn_ramp load_ramp preamp
 
 * Use gear, since trapezoidal steps ring on the ammeter currents for microseconds
 .option method=gear
@@ -32,7 +42,8 @@ meas tran final_wake avg i(vout_wake) from=13.5u to=14u
 meas tran final_ramp avg i(vout_ramp) from=13.5u to=14u
 
 * Treat a final current outside 2.5 to 10 uA as a dead or broken bias
-* Corners and crossings give 3.35 to 7.84 uA, and mismatch adds 4 to 6 % rms.
+* The corners and crossings give 3.41 to 7.65 uA. Mismatch spreads it by 6 to 8 % rms at
+* ss_1v62_m40C, where the lowest of ten samples is 2.96 uA.
 let low = 2.5e-6
 let high = 10e-6
 let dead = (final_wake lt low) + (final_wake gt high) + (final_ramp lt low) + (final_ramp gt high)

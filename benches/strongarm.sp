@@ -7,35 +7,51 @@ strongarm bench
 * supply
 vdd avdd 0 {vdd}
 vsup avdd avs 0
+vpd pd 0 0
 
 * clock at 8 MHz, high in the second half of each cycle
 .param per=125n
 vck ck 0 pulse(0 {vdd} {per/2} 100p 100p {per/2-100p} {per} 5)
 rck ck clk 100
 
-* Drive the inputs through 100 ohm, one trial a cycle. A 10 mV trial first sets the outputs, then
-* 60 uV trials of alternating sign at 0.45 V and at 0.6 V common mode flip them each cycle.
-.param vs=60u
-vip ip 0 pwl(0 0.455 130n 0.455 140n {0.45-vs/2} 255n {0.45-vs/2} 265n {0.45+vs/2}
-+ 380n {0.45+vs/2} 390n {0.6-vs/2} 505n {0.6-vs/2} 515n {0.6+vs/2})
-vin in 0 pwl(0 0.445 130n 0.445 140n {0.45+vs/2} 255n {0.45+vs/2} 265n {0.45-vs/2}
-+ 380n {0.45-vs/2} 390n {0.6+vs/2} 505n {0.6+vs/2} 515n {0.6-vs/2})
+* Drive the preamp through 100 ohm, one trial a cycle, each set just after reset as the array does.
+* A 2 mV trial first sets the outputs, then 12 uV trials of alternating sign at 0.55 V and at
+* 0.65 V common mode flip them each cycle. Through the preamp's gain they put 51 to 63 uV on the
+* latch, about 0.1 LSB divided by the lowest gain of 4.
+.param vs=12u
+vip ip 0 pwl(0 0.551 130n 0.551 140n {0.55-vs/2} 255n {0.55-vs/2} 265n {0.55+vs/2}
++ 380n {0.55+vs/2} 390n {0.65-vs/2} 505n {0.65-vs/2} 515n {0.65+vs/2})
+vin in 0 pwl(0 0.549 130n 0.549 140n {0.55+vs/2} 255n {0.55+vs/2} 265n {0.55-vs/2}
++ 380n {0.55-vs/2} 390n {0.65+vs/2} 505n {0.65+vs/2} 515n {0.65-vs/2})
 rip ip inp 100
 rin in inn 100
 
+* preamp on the bias block
+xbias avdd 0 pd ibias bias
+xpre avdd 0 pd inp inn pp pn ibias preamp
+
 * device under test with the wire and bridge load on each output
-xdut avs 0 clk inp inn outp outn strongarm
+xdut avs 0 clk pp pn outp outn strongarm
 cop outp 0 5f
 con outn 0 5f
 
 .control
 set num_threads=1
-save clk outp outn vsup#branch
-tran 20p 2.7u
+save clk pp pn outp outn vsup#branch
+tran 20p 1.6u
 meas tran vtop max v(clk) from=70n to=120n
 let vmid = vtop/2
 
-* delay from clk_cmp to the output that rises, one 60 uV trial a cycle
+* latch input just before each strobe
+let vpre = v(pp) - v(pn)
+meas tran l1 find vpre at=187n
+meas tran l2 find vpre at=312n
+meas tran l3 find vpre at=437n
+meas tran l4 find vpre at=562n
+let latch_in_uv = 1e6*min(min(abs(l1), abs(l2)), min(abs(l3), abs(l4)))
+echo "latch_in_uv = $&latch_in_uv"
+
+* delay from clk_cmp to the output that rises, one trial a cycle
 meas tran d1 trig v(clk) val=vmid rise=2 targ v(outn) val=vmid rise=1 td=185n
 meas tran d2 trig v(clk) val=vmid rise=3 targ v(outp) val=vmid rise=1 td=310n
 meas tran d3 trig v(clk) val=vmid rise=4 targ v(outn) val=vmid rise=1 td=435n
@@ -58,7 +74,7 @@ let energy_pj = 1e12*vtop*charge/4
 echo "energy_pj = $&energy_pj"
 
 * idle current with clk_cmp held low, as in power-down
-meas tran idle avg i(vsup) from=2.2u to=2.7u
+meas tran idle avg i(vsup) from=1.1u to=1.6u
 let idle_ua = 1e6*idle
 echo "idle_ua = $&idle_ua"
 .endc

@@ -23,7 +23,8 @@ xcda dia vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcdb dib vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * cross-coupled pair
-* 1 um gives a regeneration constant well under 1 ns, far inside the 30 ns budget
+* In the table that sizing/latch.py makes at ss_1v62_125C, 1 um decides 60 uV in 2.53 ns with a
+* regeneration constant of 104 ps, within 0.02 ns of the fastest width. Wider adds more load than gain.
 xcpa xa xb dia avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcpb xb xa dib avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same width as the pfets, which keeps the trip point of the pair low and the nodes light
