@@ -10,10 +10,10 @@ Start-up read as 9 us
    The ammeter current of the startup bench alternated between 5.5 and 8.9 uA from one time step to the next, so the 2 % settling time read 9 us. The cause was trapezoidal ringing. The bias benches use ``method=gear``.
 
 Current spread over corners
-   The beta multiplier's current is set by the resistor and rises with temperature, so the tail copy runs from 3.46 uA (ss, -40 C) to 7.55 uA (ff, 125 C) against 5 uA at tt. Resistor corners alone give ±14 %. Longer channels (4 um) brought the copy's supply sensitivity from 32 %/V to 14 to 22 %/V, and wider, more weakly inverted units did not narrow the spread but slowed settling to 1.1 us at ss and -40 C, so the 8/4 unit was kept. The spread is still open, because it moves the preamp (see below).
+   The beta multiplier's current is set by the resistor and rises with temperature, so the tail copy runs from 3.46 uA (ss, -40 C) to 7.55 uA (ff, 125 C) against 5 uA at tt. Resistor corners alone give ±14 %. In the first cut, wider and more weakly inverted 8/4 units did not narrow the spread but slowed settling to 1.1 us at ss and -40 C. The spread is now wanted, because the preamp's loads are the same poly and the product of current and load sets its common mode and gain. The bias units are 16/1, close to weak inversion, and settle within 0.16 us at every corner (see Gain with the real bias).
 
 Kick capacitor
-   A 200 fF kick capacitor held the start-up on longer than needed. 100 fF starts the loop at every corner and from supply ramps of 10 us to 1 ms.
+   A 200 fF kick capacitor held the start-up on longer than needed. 100 fF starts the loop at every corner after pd release and after a 10 us supply ramp, the two cases that the start-up bench runs.
 
 Preamplifier and latch
 ----------------------
@@ -22,7 +22,16 @@ Gain spread
    With a fixed tail current the gain follows gm/ID times I R, so temperature and the resistor corner spread it over 4.8 to 7.0. Poly degeneration of 1/40 of the load in each source makes the gain lean on a resistor ratio, and it now spans 4.1 to 5.8 with an ideal 5 uA tail.
 
 Gain with the real bias
-   With the bias block's own 7.7 uA at ff_1v98_125C the preamp's output common mode rises to about 0.73 V and its gain falls to 2.75 (noise 0.38 mV). No row fails there, since the noise estimate stays far inside its limit, but the preamp budget of gain 4 to 6 is missed at that corner. A bias current that tracks the load resistor is the fix to try next.
+   With the bias block's own 7.7 uA at ff_1v98_125C the preamp's output common mode rose to about 0.73 V, the lvt pair left saturation and the gain fell to 2.75. The cause was the bias units, 8/4 devices in moderate inversion, whose current rose faster than the poly loads fell at res low. Units of 16/1, close to weak inversion, make the current follow the loads, and with the degeneration removed and the loads shortened to about 165 kohm the gain is 4.43 to 5.32 at every corner and crossing (``preamp``, 2026-12-22).
+
+Supply sensitivity of the tail copy
+   The tail copy moves 21 to 37 %/V with avdd, because the weak-inversion nfet_01v8 units have an Early voltage near 6 V at both L = 1 and L = 2. A cascode on the copy and the degenerated branch would remove it. The preamp's gain budget carries it for now.
+
+Comparator offset
+   The kit gives pfet_01v8_lvt a threshold matching constant of 10.9 mV·um, so the 6.4 um² pair that 25 fF of input charge allows has an offset sigma of about 6 mV. Ten samples at ss_1v62_m40C reach 12.75 mV, beyond the 5 mV by which the end transitions sit inside ±1.2 V. Three pairs were run: the lvt pair (6.2 mV sigma), a pfet_01v8 pair inside the charge budget (the tail drops out at ss_1v62_m40C, gain 0.40 and tail margin -55 mV), and an lvt pair of 17/1.5, four times the area (6.75 mV largest of ten samples, 3.1 mV sigma, but 28 to 93 fF of input charge). An nfet pair would have about 1.9 mV sigma by the kit's matching constant, but no tail headroom at a 0.6 V common mode. Offset storage on the preamp's output, or an over-range of the array of about 1.7 %, is needed, which changes the architecture.
+
+Latch decisions after a step
+   At the default reltol the latch took a 5 mV input the wrong way for nine cycles after a step, which looked like 2.5 mV of hysteresis in the offset bench. The offset bench runs at reltol 1e-6, like the strongarm bench.
 
 Noise against bandwidth
    A MIM band-limit capacitor is high at the same corner as the poly loads, so the pole spread 1.7 times, giving 21.8 MHz at ss_1v62_125C but 0.34 mV of noise at ff_1v98_125C. lvt gate capacitors to avdd track the load instead, which gives at least 23.5 MHz and at most 0.30 mV.
@@ -34,7 +43,7 @@ Latch memory
    With the set-reset NOR gates straight on the latch nodes, their load depended on the stored state and the latch kept its last decision against inputs up to 200 uV. Inverters ahead of a NAND latch removed the imbalance.
 
 Decisions at 60 uV
-   At ngspice's default reltol (and at 1e-5) the latch bench took every 60 uV decision the wrong way at ff_1v98_125C. The latch bench runs at reltol 1e-6, where decisions are right down to 5 uV. In the converter the latch sees 0.1 LSB times the preamp gain, about 1 mV, so the converter decks keep reltol 1e-3.
+   At ngspice's default reltol (and at 1e-5) the latch bench took every 60 uV decision the wrong way at ff_1v98_125C. The latch bench runs at reltol 1e-6, where its 60 uV decisions are right. In the converter the latch sees 0.1 LSB times the preamp gain, about 1 mV, so the converter decks keep reltol 1e-3.
 
 Idle leakage
    L = 0.15 pfets leak about 36 nA/um at ff and 125 C, which put the idle latch at 0.29 uA. The pfets that sit off are 0.35 um long, which brings the latch to 0.0006 uA and the preamp's power-down current down 50 times.
@@ -73,13 +82,25 @@ Controller never reset
    The first converter run strobed no valid at all. The reset was released before the first clock edge, and the falling edge at time zero never reached Icarus, so the registers stayed unknown. The benches pull reset low after time zero and hold it across two clock edges.
 
 Gain error has the other sign
-   The top-node parasitic attenuates the DAC steps but not the sampled input, so the converter gives about 1.6 % more codes per volt and its end transitions sit inside their ideal places (-1.1 V converts to 35, not 43). The transition search starts from brackets 1.7 % inside the ideal transitions.
+   The top-node parasitic attenuates the DAC steps but not the sampled input, so the converter gives more codes per volt than ideal and its end transitions sit inside their ideal places (in the first cut -1.1 V converted to 35, not 43). The transition search first took its brackets from the first cut's gain error, which cost the larger array a widening round at every corner. It now takes them from a short run of the core with the MSB plates switched (``dc.attenuation``, 0.99663 at ss_1v62_125C on the schematic).
 
 Mid nodes beyond the rails
-   The dc bench reads the mid nodes at -0.12 to 1.24 V during the decisions over the four corners, against the -0.02 to 1.22 V expected in the design review (finding R1). When every bit returns to preset at the start of cycle 15 they glitch further, to as much as -0.22 and 1.32 V, for about a nanosecond after the last decision. No linearity error has been traced to either, but the cause of the excursion during the decisions has not been found yet.
+   The first cut read the mid nodes at -0.12 to 1.24 V during the decisions, against the -0.02 to 1.22 V expected in the design review (finding R1). The cause was the array's common jump: when two drivers switch, the floating top node, the mid node and every plate first move together by the conductance-weighted step of all plates, and in the first cut the b8 fall was 2.5 times as strong as the b9 rise. The drivers are now sized by conductance with the LSB half at three times its matched conductance, and the dc bench at ss_1v62_125C reads top at -0.004 to 1.296 V and mid at -0.025 to 1.235 V over every decision (schematic, 2026-12-22).
 
 Codes that cross over near a transition
    At ss_1v62_m40C and ff_1v98_125C the transition search met probes 0.035 and 0.12 LSB apart whose codes came out in the wrong order, so the bench stopped. Each run converts several inputs in a row, and the previous frame leaves a memory of about 0.1 LSB. The search now takes an overlap of up to 1/4 LSB as its bracket, so the midpoint stays within 1/8 LSB, and the bench prints the widest overlap as ``dc.crossover_lsb``.
 
 Measurement slips
    Two slips in the measurement code were found by its own runs: the transition search widened a bracket on the side it had already verified, and the code reader took its settling delay in nanoseconds on a time axis in seconds. Both have tests now.
+
+Array
+-----
+
+Met4 over the units
+   The first drawn array joined each row of units with a met4 strip across the middle of every capm, and the bridge node read 0.339 units at tt against the 0.4 limit, with 99.8 fF on mid, 73 fF of it to the LSB bit lines. Magic puts capm on a plane of its own that does not shield met4 from met3, so it counts met4 over a unit as coupling to that unit's bottom plate. Contacting each capm with two via3 pairs at its side edges, and joining units only across the gaps, brought mid's wiring to 25.4 fF and the figure to 0.088 units (``signoff run signoff/cdac.toml``, 2026-12-22).
+
+Unit mismatch
+   The kit's MIM model draws each instance with a relative sigma of 4.7e-3 / sqrt(W L), W and L in um (0.47 %·um), not 2.8 %·um as first assumed. A mismatch sample of 200 separate 6 x 6 um instances gives 0.071 to 0.080 % over three seeds, and the weights bench, which estimates the unit spread from the bit weights of both 12 x 12 um arrays, reads 0.026 to 0.051 % over ten samples at tt_1v80_27C against the kit's 0.039 %. Every unit therefore draws its own mismatch, and the array's random INL is small (0.024 to 0.074 LSB over the same ten samples). The 12 x 12 um unit was kept, because it holds the bridge-node parasitic to a small share of a unit.
+
+Measure names that read as errors
+   The converter benches fail a run whose log contains the word error, so a measure named ``vref_error`` voided every frame run. The measure is now ``vref_drop``.

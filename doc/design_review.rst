@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (mossplit ADC architecture) was reviewed against the requirements before any block was designed, and again later from the architecture and the specification alone (the S findings). Each row gives the failing case, the fix that was taken, and the bench or run that covers it now. Where the covering part is not built yet, the row names the test planned for it, and the part stands in ``signoff/pending``.
+The architecture (mossplit ADC architecture) was reviewed against the requirements before any block was designed, again from the architecture and the specification alone (the S findings), then on the first cut (the M findings) and on the revised plan (the P findings). Each row gives the failing case, the fix that was taken, and the bench or run that covers it now. Where the covering part is not built yet, the row names the test planned for it, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The architecture (mossplit ADC architecture) was reviewed against the requiremen
      - high
      - With the bridge nodes sampled to the input, mid_n falls to -0.55 V and mid_p rises to 2.29 V at +1.14 V. The off mid switch then conducts and its junction forward-biases, an error of 2 to 8 LSB.
      - mid_p is reset to vss and mid_n to vref during track through a minimum transmission gate, and no input reaches either node.
-     - ``dc`` prints ``dc.mid_min_v`` and ``dc.mid_max_v`` over the decisions at every corner, and the preset glitch apart. The CI run reads -0.12 to 1.24 V over the four corners, which is open (``mid_range`` in ``signoff/pending``).
+     - ``dc`` prints ``dc.mid_min_v`` and ``dc.mid_max_v`` over the decisions of every frame at every corner, held by the own rows ``mid_low`` and ``mid_high`` (-0.1 to 1.3 V), and the return to preset apart (see M2).
    * - R2
      - high
      - A preamp gain of 8 needs a pair of 50 to 230 um, whose gate charge pushes the top node past its budget and pulls full scale inside the ±1.14 V test points.
@@ -50,8 +50,8 @@ The architecture (mossplit ADC architecture) was reviewed against the requiremen
    * - R8
      - medium
      - A transistor frame costs 10 to 25 s of CPU, so the whole check can exceed the CI time.
-     - The dc bench reuses its own inputs for the model comparison, the power bench runs two frames after one awake frame, and faults aim at short benches.
-     - The CPU table in ``doc/ci_time.rst``.
+     - The dc bench is to compare the model on its own inputs, the power bench runs two frames after an awake start, and the planted faults aim at short benches.
+     - The CPU table in ``doc/ci_time.rst``, from the CI log.
    * - S1
      - high
      - If the clock stops as pd rises, the synchronised copy never rises and pd_a stays low, so the analog draws about 10 uA for the whole sleep. The same happens at power-up with pd high if the synchroniser resets to 0.
@@ -72,3 +72,53 @@ The architecture (mossplit ADC architecture) was reviewed against the requiremen
      - Inputs at code centres read a transfer that is 1.4 LSB high as exactly 1 LSB.
      - Each test code gets two inputs, 3/8 LSB either side of its centre, and the figure is the largest distance of either code from the centre's code.
      - ``tests/test_linearity.py`` checks that a 1.4 LSB bump reads 2 and a 0.9 LSB bump reads 1. The model comparison is to use the same inputs.
+   * - M1
+     - high
+     - The unit's mismatch was taken as 2.8 %·um / sqrt(W L), 0.47 % for a 6 x 6 um unit, which would leave model_sndr passing at every sample of a corner only one time in three.
+     - Units and bridge of 12 x 12 um, each its own instance. A run of 200 separate 6 x 6 um instances in one mismatch sample here gives 0.071 to 0.080 %, the kit's 0.47 %·um / sqrt(W L), so the finding's figure is six times the kit's draw. The larger unit was kept.
+     - ``weights`` with 10 samples at tt_1v80_27C: own rows ``cdac_inl`` and ``cdac_dnl``, and ``weights.unit_sigma_pct`` against the kit's 0.039 % (design notes, Array).
+   * - M2
+     - high
+     - When b8 falls while b9 rises, top_n dips to -0.31 V and the mid and plate nodes leave their rails.
+     - Drivers sized by conductance with matched rise and fall, the LSB half at three times its matched conductance.
+     - ``dc`` prints the lowest and highest top, mid and plate voltages over the decisions of every frame at every corner, with own rows ``top_low``, ``top_high``, ``mid_low`` and ``mid_high``; the return to preset is printed apart (``dc.preset_min_v``, ``dc.preset_max_v``).
+   * - M3
+     - medium
+     - Block benches ran on stand-ins (an ideal bias current, a small load on the bias, a 100 ohm source into the latch), and no row held the latch's errors.
+     - Each block bench uses its real neighbour, and every figure that shows a block works has an own row.
+     - The block benches and their own rows in ``signoff/adc.toml``.
+   * - M4
+     - medium
+     - The reference was fed through 2 ohm from an ideal source with no package, so the larger array's reference charge was never tested.
+     - Every converter bench feeds vref through 1 ohm, 100 nF at the pin, and 0.2 ohm with 1 nH of package.
+     - ``dc`` prints the largest vref error over the last nanosecond before every strobe, ``dc.vref_error_lsb``.
+   * - M5
+     - medium
+     - The switch opens 4.6 to 8.2 ns after track falls depending on the input, a distortion that no DC bench sees.
+     - The model is to take the opening instant against input from the bootstrap's run.
+     - ``bootstrap`` prints the opening instant over 0 to 1.2 V and its bow. The model is not built yet (``model`` in ``signoff/pending``).
+   * - M6
+     - medium
+     - ``dc.inl_lsb`` is a whole number, so every corner read the limit and the margin was invisible.
+     - The row stays as written. The documents say beside the figure that it is a code distance, and the model is to give fractional INL.
+     - The README and the datasheet. ``weights`` gives the arrays' fractional INL and DNL; model_inl waits for the model.
+   * - M7
+     - low
+     - The bootstrap put 2.01 to 2.02 V across a device at 1.98 V supply.
+     - Kick and wait devices mended so that no device sees more than the supply.
+     - ``bootstrap.stress_v`` and its margin held by own rows at every corner, and the crossings run.
+   * - P1
+     - high
+     - The first cut's drivers on the larger array leave the MSB plate 0.1 LSB short 44 to 85 ns after its edge at ss_1v62_125C.
+     - Every driver sized for a time constant of at most 4.3 ns at ss_1v62_125C, from the settling table of ``sizing/drivers.py``.
+     - ``dc`` at ss_1v62_125C, and the table itself.
+   * - P2
+     - medium
+     - The excursion is the array's common jump, not break before make, and with matched conductances it takes mid_p to -0.15 V and mid_n to 1.35 V.
+     - LSB-half drivers at three times their matched conductance, so the jump of the first trial is 8/124 of vref.
+     - The same rows as M2.
+   * - P3
+     - medium
+     - The end searches started at 0.982 of the ideal transitions, the first cut's gain error, so every corner of the larger array paid a widening round.
+     - The dc bench first runs the core for a few hundred nanoseconds with the MSB plates switched, and centres its searches on that attenuation. Each run's CPU time is now its own process's.
+     - ``dc.attenuation`` and ``dc.frames``, and ``doc/ci_time.rst``.
