@@ -99,8 +99,11 @@ Array
 Met4 over the units
    The first drawn array joined each row of units with a met4 strip across the middle of every capm, and the bridge node read 0.339 units at tt against the 0.4 limit, with 99.8 fF on mid, 73 fF of it to the LSB bit lines. Magic puts capm on a plane of its own that does not shield met4 from met3, so it counts met4 over a unit as coupling to that unit's bottom plate. Contacting each capm with two via3 pairs at its side edges, and joining units only across the gaps, brought mid's wiring to 25.4 fF and the figure to 0.088 units (``signoff run signoff/cdac.toml``, 2026-12-22).
 
+Top coupled to the bit lines
+   The first extracted array coupled top straight to the bit lines, unevenly across the bits (6.0 fF to b9 but 1.8 fF to b6, and 0.43 fF to b4, whose charge then arrives at MSB weight), and the weights bench read its INL at 0.13 to 0.22 LSB and its DNL at 0.18 to 0.40 LSB. Magic counts met4 through the capm, so top's spine between two columns and a detour around a dummy coupled to the plates beside them, and the bridge's met3 plate, which is top, sat next to a b4 unit. Top's rows now run pad to pad and over the dummies to a riser outside the ring, so every MSB unit carries the same 0.384 fF, the bridge stands outside the ring facing only a dummy, and mid stays in the LSB rows without crossing a dummy. The extracted arrays now read 0.033 to 0.086 LSB INL and 0.034 to 0.119 LSB DNL over ten samples (schematic: 0.024 to 0.074 and 0.028 to 0.121), and the bridge node 0.087 to 0.114 units.
+
 Unit mismatch
-   The kit's MIM model draws each instance with a relative sigma of 4.7e-3 / sqrt(W L), W and L in um (0.47 %·um), not 2.8 %·um as first assumed. A mismatch sample of 200 separate 6 x 6 um instances gives 0.071 to 0.080 % over three seeds, and the weights bench, which estimates the unit spread from the bit weights of both 12 x 12 um arrays, reads 0.026 to 0.051 % over ten samples at tt_1v80_27C against the kit's 0.039 %. Every unit therefore draws its own mismatch, and the array's random INL is small (0.024 to 0.074 LSB over the same ten samples). The 12 x 12 um unit was kept, because it holds the bridge-node parasitic to a small share of a unit.
+   The kit's MIM model draws each instance with a relative sigma of 4.7e-3 / sqrt(W L), W and L in um (0.47 %·um), not 2.8 %·um as first assumed. A mismatch sample of 200 separate 6 x 6 um instances gives 0.071 to 0.080 % over three seeds, and the weights bench, which estimates the unit spread from the bit weights of both 12 x 12 um arrays, reads 0.026 to 0.051 % over ten samples at tt_1v80_27C on the schematic and 0.041 to 0.074 % on the extracted arrays, whose remaining systematic error adds to the estimate, against the kit's 0.039 %. The extracted netlist keeps each of the 63 units and 37 dummies as its own instance. Every unit therefore draws its own mismatch, and the array's random INL is small. The 12 x 12 um unit was kept, because it holds the bridge-node parasitic to a small share of a unit.
 
 Measure names that read as errors
    The converter benches fail a run whose log contains the word error, so a measure named ``vref_error`` voided every frame run. The measure is now ``vref_drop``.

@@ -213,7 +213,9 @@ def main():
             for column, mark in enumerate(text):
                 if mark != ".":
                     grid[column, half + 3 - line] = f"b{offset + int(mark)}"
-    bridge_at = (COLUMNS, 3)
+    # The bridge's met3 plate is top, so it stands outside the ring: beside a unit of the array it
+    # would couple straight to that unit's bit line.
+    bridge_at = (COLUMNS + 1, 3)
     grid[bridge_at] = "bridge"
 
     x_of = lambda column: (column + 1) * PITCH
@@ -255,37 +257,57 @@ def main():
         via1(x, bus_y[net] + 0.16)
         reach(net, x)
 
-    # join the common plates in met4, unit to unit across the gaps, and by a spine between columns 3 and 4.
-    # A strip over the units would couple to their plates below, which Magic counts through the capm.
-    spine = x_of(3) + CAP + (PITCH - CAP) / 2
-    for rows, net in ((range(0, 4), "mid"), (range(4, 8), "top")):
-        for row in rows:
-            y = y_of(row) + CAP / 2
-            for column in range(COLUMNS - 1):
-                if grid[column, row] != "vss" and grid[column + 1, row] != "vss":
-                    box(MET4, x_of(column) + CAP - 0.465, y - 0.365, x_of(column + 1) + 0.465, y + 0.365)
-            box(MET4, x_of(3) + CAP - 0.465, y - 0.365, spine + 0.2, y + 0.365)
-            for column in range(COLUMNS):
-                if grid[column, row] == "vss":
-                    link = x_of(column) + CAP + (PITCH - CAP) / 2
-                    other = y + PITCH * (-1 if row - 1 in rows else 1)
-                    box(MET4, link - 0.2, min(y, other) - 0.365, link + 0.2, max(y, other) + 0.365)
-                    box(MET4, link - 0.2, y - 0.365, x_of(column + 1) + 0.465, y + 0.365)
-        box(MET4, spine - 0.2, y_of(rows[0]) + CAP / 2 - 0.365, spine + 0.2, y_of(rows[-1]) + CAP / 2 + 0.365)
-    label(MET4, "top", spine, y_of(6) + CAP / 2)
+    # join the common plates in met4, pad to pad across the gaps
+    gap = (PITCH - CAP) / 2
+    pad_left = lambda column: x_of(column) + 0.465
+    pad_right = lambda column: x_of(column) + CAP - 0.465
 
-    # join top to the bridge's plate through the gap right of column 7
-    gap = x_of(COLUMNS - 1) + CAP + (PITCH - CAP) / 2
+    def link(y, x0, x1):
+        box(MET4, x0, y - 0.365, x1, y + 0.365)
+
+    # Magic counts met4 over a plate through the capm, and a link across a gap couples to the plates
+    # on both sides. So each unit of top gets two link ends and no other metal of top comes near a
+    # bit line's plate: the rows cross the dummies, which only adds to top's capacitance to vss,
+    # to a riser left of the ring, and end over the ring at the right.
+    top_riser = x_of(-1) - PLATE - 0.86
+    for row in range(4, 8):
+        y = y_of(row) + CAP / 2
+        units = [column for column in range(COLUMNS) if grid[column, row] != "vss"]
+        link(y, top_riser - 0.2, pad_left(units[0]))
+        for a, b in zip(units, units[1:]):
+            link(y, pad_right(a), pad_left(b))
+        link(y, pad_right(units[-1]), pad_left(COLUMNS))
+    box(MET4, top_riser - 0.2, y_of(4) + CAP / 2 - 0.365, top_riser + 0.2, y_of(7) + CAP / 2 + 0.365)
+    label(MET4, "top", top_riser, y_of(6) + CAP / 2)
+
+    # Mid's capacitance to vss shrinks the whole LSB half through the bridge, so mid crosses no dummy
+    # of the array: its rows end at a riser right of column 7, and the units left of the dummy hang
+    # from the row above over the pads of column 0.
+    mid_riser = x_of(COLUMNS - 1) + CAP + gap
+    for row in range(0, 4):
+        y = y_of(row) + CAP / 2
+        units = [column for column in range(COLUMNS) if grid[column, row] != "vss"]
+        for a, b in zip(units, units[1:]):
+            if b - a == 1:
+                link(y, pad_right(a), pad_left(b))
+        link(y, pad_right(units[-1]), mid_riser + 0.2)
+        if len(units) < COLUMNS:
+            box(MET4, x_of(0) + 0.135, y, pad_left(0), y + PITCH)
+    box(MET4, mid_riser - 0.2, y_of(0) + CAP / 2 - 0.365, mid_riser + 0.2, y_of(3) + CAP / 2 + 0.365)
+
+    # join the bridge to row 4 and row 3
     bridge_x, bridge_y = x_of(bridge_at[0]), y_of(bridge_at[1])
     row4 = y_of(4) + CAP / 2
-    box(MET4, x_of(COLUMNS - 1) + CAP - 0.465, row4 - 0.365, gap + 0.3, row4 + 0.365)
     tab_y = bridge_y + CAP + 0.35
-    box(MET4, gap - 0.3, tab_y - 0.165, gap + 0.3, row4)
-    box(MET4, gap - 0.3, tab_y - 0.165, bridge_x + CAP - 0.05, tab_y + 0.165)
+    drop = x_of(COLUMNS) + CAP + gap
+    link(row4, pad_left(COLUMNS), drop + 0.3)
+    box(MET4, drop - 0.3, tab_y - 0.165, drop + 0.3, row4)
+    box(MET4, drop - 0.3, tab_y - 0.165, bridge_x + CAP - 0.05, tab_y + 0.165)
     via_row(VIA3, bridge_x + 0.14, bridge_x + CAP - 0.14, tab_y)
+    mid_y = bridge_y + CAP / 2
+    link(mid_y, mid_riser - 0.2, bridge_x + 0.465)
 
     # leave room for the reset gate right of the bridge, at mid's height
-    mid_y = bridge_y + CAP / 2
     gate_x = bridge_x + CAP + 7.0
 
     # place the drivers in a row, one group under each column
@@ -391,8 +413,7 @@ def main():
             via2(x + 0.1, mid_y)
             box(MET3, x - 0.2, mid_y - 0.25, x + 0.4, mid_y + 0.25)
             via3(x + 0.1, mid_y)
-            box(MET4, x_of(COLUMNS - 1) + CAP - 0.465, mid_y - 0.365, x_of(COLUMNS) + 0.465, mid_y + 0.365)
-            box(MET4, x_of(COLUMNS) + CAP - 0.465, mid_y - 0.3, x + 0.4, mid_y + 0.3)
+            box(MET4, bridge_x + CAP - 0.465, mid_y - 0.3, x + 0.4, mid_y + 0.3)
             label(MET4, "mid", x - 1.0, mid_y)
 
     # run the gates out to their labels and the rings to the rails at the right
