@@ -10,7 +10,7 @@ xdac vref_n 0 top mid 0 track track_b 0 high high high high high high high high 
 vref_n vref_n 0 {vref}
 xswitch avdd 0 track vin_held top bootstrap
 vin_held vin_held 0 0.6
-cwire top 0 15f
+cwire top 0 8f
 
 * KLU breaks .noise, so name the default solver
 .options sparse

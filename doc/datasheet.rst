@@ -18,7 +18,7 @@ Ports
    * - vinp, vinn
      - in
      - 0 to 1.2 V
-     - Differential input, common mode 0.6 V ± 0.05 V, full scale 2.4 Vpp
+     - Differential input at a 0.6 V common mode, full scale 2.4 Vpp
    * - vref
      - in
      - 1.2 V
@@ -62,7 +62,7 @@ The input is tracked with the DAC at mid-code, so the code is offset binary. The
 Power-down and wake-up
 ----------------------
 
-Raising ``pd`` aborts the frame in progress at the second clock edge after pd rises, and powers down the bias, preamplifier and latch at that same edge. No ``valid`` strobe is given for an aborted frame. The clock must run for at least three cycles after ``pd`` rises, because the power-down of the analog blocks waits for the synchronised copy of ``pd``. You may stop the clock after that.
+Raising ``pd`` aborts the frame in progress at the second clock edge after pd rises, and powers down the bias, preamplifier and latch at that same edge. The controller is written so that an aborted frame gives no ``valid`` strobe, but no bench yet checks valid after pd is raised in the middle of a frame. The clock must run for at least three cycles after ``pd`` rises, because the power-down of the analog blocks waits for the synchronised copy of ``pd``. You may stop the clock after that.
 
 Releasing ``pd`` starts the bias at once. The first frame starts two clock edges later, and its code is valid about 2.06 us after release. In reset and in power-down the sampling switches are off and their boost capacitors are held charged, so the first sample after a long sleep is taken with full gate drive.
 
