@@ -51,7 +51,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the converter at one corner, printing its codes
-converter: rtl synth
+converter: rtl synth layout
 	$(PYTHON) -m pip install -q -r requirements.txt
 	signoff sim signoff/adc.toml codes --corner $(CORNER)
 
@@ -59,7 +59,7 @@ converter: rtl synth
 CROSSINGS = ss_1v62_m40C_rclow,ff_1v62_125C,ff_1v98_m40C,ff_1v98_125C_rchigh
 CROSSING_BENCHES = bias preamp strongarm startup bootstrap weights bridge codes wake
 
-crossings: rtl synth
+crossings: rtl synth layout
 	$(PYTHON) -m pip install -q -r requirements.txt
 	mkdir -p build/crossings
 	status=0; for bench in $(CROSSING_BENCHES); do \
