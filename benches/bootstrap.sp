@@ -6,14 +6,15 @@ vref vref 0 {vref}
 * Top node of one side without the switch, DAC at its P preset with wiring and preamp estimates
 .subckt dacload top track track_b avdd vref
 xdac vref 0 top mid 0 track track_b avdd 0 0 0 0 0 0 0 0 0 cdac
-cwire top 0 15f
+cwire top 0 8f
 cpreamp top 0 25f
 .ends dacload
 
-* Same top node with the array as one MIM of 32 units, where only its capacitance matters
+* Same top node with the array as one MIM of 32 units of 12 x 12 um (about 9.5 pF),
+* where only its capacitance matters
 .subckt arrayload top
-xarray top 0 sky130_fd_pr__cap_mim_m3_1 w=34.64 l=34.64
-cwire top 0 15f
+xarray top 0 sky130_fd_pr__cap_mim_m3_1 w=67.88 l=67.88
+cwire top 0 8f
 cpreamp top 0 25f
 .ends arrayload
 
@@ -47,7 +48,7 @@ vfsttrkb fsttrkb0 0 pulse({vdd} 0 125n 100p 100p 625n 2u)
 rfsttrkb fsttrkb0 fsttrkb 1k
 xfstload fstout fsttrk fsttrkb avdd vref dacload
 .ic v(fstout)=0 v(xfst.top)=0 v(xfst.bottom)=0 v(xfst.gate)=0 v(xfst.pgate)=0 v(xfst.mid)=0 v(xfst.bulk)=0
-+ v(xfst.kick)=0 v(xfst.bottomlow)=0 v(xfst.dischargetail)=0
++ v(xfst.kick)=0 v(xfst.bottomlow)=0 v(xfst.dischargetail)=0 v(xfst.vtx)=0 v(xfst.snapx)=0
 
 * Hold for 10 us after one track pulse
 vpdsup avdd pdsup 0
@@ -66,6 +67,12 @@ rdrin drin0 drin 100
 xdr avdd 0 drtrk drin drout bootstrap
 xdrload drout arrayload
 
+* Replica of the main switch with its bulk on its source and 10 mV across, its gate
+* ramped slowly, for the gate-to-source voltage at which the switch counts as open
+vrepd repd 0 10m
+vrepg repg 0 pwl(0 0.3 13u 1)
+xrep repd repg 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+
 * Force a 20 ns triangle on vout in hold
 vcjtrk cjtrk0 0 0
 rcjtrk cjtrk0 cjtrk 1k
@@ -79,11 +86,13 @@ xcj avdd 0 cjtrk cjin cjout bootstrap
 set num_threads=1
 option reltol=1e-5
 save v(avdd) v(cyctrk) v(cycin) v(cycout)
-+ v(xcyc.bottom) v(xcyc.bottomlow) v(xcyc.bulk) v(xcyc.dischargetail) v(xcyc.gate) v(xcyc.gatelow) v(xcyc.kick) v(xcyc.mid) v(xcyc.notready) v(xcyc.pgate) v(xcyc.top) v(xcyc.trackb) v(xcyc.trackslow)
-+ v(setout) v(fstout) v(drout) v(xfst.top) v(xfst.bottom) i(vpdsup) i(vcjam) v(cjout)
++ v(xcyc.bottom) v(xcyc.bottomlow) v(xcyc.bulk) v(xcyc.dischargetail) v(xcyc.gate) v(xcyc.gatelow) v(xcyc.kick)
++ v(xcyc.mid) v(xcyc.notready) v(xcyc.pgate) v(xcyc.ready) v(xcyc.snapx) v(xcyc.top) v(xcyc.trackb) v(xcyc.trackd)
++ v(xcyc.trackslow) v(xcyc.vtx)
++ v(setout) v(fstout) v(drout) v(xfst.top) v(xfst.bottom) i(vpdsup) i(vcjam) v(cjout) i(vrepd) v(repg)
 
 * Resolve the step response on a fine time grid first
-tran 0.05n 0.9u
+tran 0.2n 0.9u
 
 * Find when the step stays within 0.23 mV of its final value
 meas tran final find v(setout) at=0.87u
@@ -97,6 +106,7 @@ tran 1n 13.2u
 * Take Ron from the 50 uA step and the pedestal from the held sample
 let drop = v(cycout) - v(cycin)
 let ron_max = 0
+let pedestal_max = 0
 let level = 1
 foreach label 1v2 0v9 0v6 0v3 0v0
   let t_before = 2u * level + 0.59u
@@ -113,9 +123,48 @@ foreach label 1v2 0v9 0v6 0v3 0v0
   if ron > ron_max
     let ron_max = ron
   end
+  if abs(pedestal) > pedestal_max
+    let pedestal_max = abs(pedestal)
+  end
   let level = level + 1
 end
 echo "ron_max_ohm = $&ron_max"
+echo "pedestal_max_mv = $&pedestal_max"
+
+* The switch counts as open once its channel conducts less than 0.1 mS (10 kohm, an RC
+* of 95 ns with the 9.5 pF array). Take the gate-to-source voltage of that conductance
+* from the replica, whose bulk sits on its source as the main switch's does in track,
+* on its slow gate ramp.
+let g_rep = -i(vrepd) / 10m
+meas tran vt_open find v(repg) when g_rep=1e-4
+set open_vt = "$&vt_open"
+echo "open_vt_v = $open_vt"
+
+* Time the opening after each falling track edge (the middle of the source's edge):
+* the instant the gate falls through vin + open_vt_v, with the input at 1.2 to 0 V
+let gate_over = v(xcyc.gate) - v(cycin)
+let opens = vector(5)
+let level = 1
+foreach label 1v2 0v9 0v6 0v3 0v0
+  let t_fall = 2u * level + 0.87515u
+  meas tran t_open when gate_over=$open_vt fall=1 td=$&t_fall
+  let open_ns = (t_open - t_fall) * 1e9
+  let opens[level - 1] = open_ns
+  echo "open_{$label}_ns = $&open_ns"
+  let level = level + 1
+end
+* Bow: largest distance of the inner instants (0.9, 0.6, 0.3 V) from the line through
+* the instants at 1.2 and 0 V
+let open_bow_ns = 0
+let level = 1
+repeat 3
+  let bow = abs(opens[level] - opens[4] - (opens[0] - opens[4]) * (1.2 - 0.3 * level) / 1.2)
+  if bow > open_bow_ns
+    let open_bow_ns = bow
+  end
+  let level = level + 1
+end
+echo "open_bow_ns = $&open_bow_ns"
 
 * Take the hold capacitance from the two ramps, which cancel the leakage
 let slope = 1.2 / 20n
@@ -147,14 +196,31 @@ let n_kick = v(xcyc.kick)
 let n_mid = v(xcyc.mid)
 let n_notready = v(xcyc.notready)
 let n_pgate = v(xcyc.pgate)
+let n_ready = v(xcyc.ready)
+let n_snapx = v(xcyc.snapx)
 let n_top = v(xcyc.top)
 let n_trackb = v(xcyc.trackb)
+let n_trackd = v(xcyc.trackd)
 let n_trackslow = v(xcyc.trackslow)
-set dev = ( trackres trackcap invp invn main cboost charge bottom0 bottomwait bottomtrack topgate bottomin pgateup pgatewait pgatekick kickready pgatehold bulkin bulk0 cascode discharge dischargetail midup midcap lowp lown waitp waitn )
-set dn = ( n_track n_trackslow n_trackb n_trackb n_vout n_top n_top n_bottom n_bottom n_bottomlow n_gate n_bottom n_pgate n_pgate n_kick n_pgate n_pgate n_bulk n_bulk n_gate n_mid n_dischargetail n_mid n_mid n_gatelow n_gatelow n_notready n_notready )
-set gn = ( n_trackslow n_vss n_trackslow n_trackslow n_gate n_bottom n_gate n_gatelow n_notready n_trackslow n_pgate n_gate n_trackslow n_mid n_trackslow n_mid n_gate n_gate n_gatelow n_avdd n_trackb n_avdd n_trackb n_vss n_mid n_mid n_mid n_mid )
-set sn = ( n_vss n_vss n_avdd n_vss n_vin n_bottom n_avdd n_vss n_bottomlow n_vss n_top n_vin n_avdd n_avdd n_bottom n_kick n_bottom n_vin n_vss n_mid n_dischargetail n_vss n_avdd n_vss n_avdd n_vss n_avdd n_vss )
-set bn = ( n_vss n_vss n_avdd n_vss n_bulk n_bottom n_top n_vss n_vss n_vss n_top n_bulk n_avdd n_avdd n_vss n_vss n_bulk n_bulk n_vss n_mid n_vss n_vss n_avdd n_vss n_avdd n_vss n_avdd n_vss )
+let n_vtx = v(xcyc.vtx)
+set dev = ( trackres trackcap invp invn trackbcap trackdp trackdn trackdcap main cboost charge bottom0
++ bottomwait bottomtrack bottomkeep topgate bottomin pgateup pgatewait pgatekick kickready kickhold pgatehold
++ bulkin bulk0 bulkcap cascode discharge dischargetail midup midcap vinten vintail snap snapen lowp lown waitp
++ waitn waitcap readyp readyn readycap )
+set dn = ( n_track n_trackslow n_trackb n_trackb n_trackb n_trackd n_trackd n_trackd n_vout n_top n_top
++ n_bottom n_bottom n_bottomlow n_bottomlow n_gate n_bottom n_pgate n_pgate n_kick n_pgate n_kick n_pgate
++ n_bulk n_bulk n_bulk n_gate n_mid n_dischargetail n_mid n_mid n_vtx n_vss n_mid n_snapx n_gatelow n_gatelow
++ n_notready n_notready n_notready n_ready n_ready n_ready )
+set gn = ( n_trackslow n_vss n_trackslow n_trackslow n_vss n_trackb n_trackb n_vss n_gate n_bottom n_gate
++ n_gatelow n_notready n_trackslow n_trackb n_pgate n_gate n_trackd n_mid n_trackd n_ready n_gatelow n_gate
++ n_gate n_gatelow n_vss n_avdd n_trackb n_avdd n_trackb n_vss n_trackd n_bottom n_gatelow n_trackb n_mid
++ n_mid n_mid n_mid n_vss n_notready n_notready n_vss )
+set sn = ( n_vss n_vss n_avdd n_vss n_vss n_avdd n_vss n_vss n_vin n_bottom n_avdd n_vss n_bottomlow n_vss
++ n_vss n_top n_vin n_avdd n_avdd n_bottom n_kick n_bottom n_bottom n_vin n_vss n_vss n_mid n_dischargetail
++ n_vss n_avdd n_vss n_mid n_vtx n_snapx n_vss n_avdd n_vss n_avdd n_vss n_vss n_avdd n_vss n_vss )
+set bn = ( n_vss n_vss n_avdd n_vss n_vss n_avdd n_vss n_vss n_bulk n_bottom n_top n_vss n_vss n_vss n_vss
++ n_top n_bulk n_avdd n_avdd n_vss n_vss n_vss n_bulk n_bulk n_vss n_vss n_mid n_vss n_vss n_avdd n_vss n_avdd
++ n_avdd n_vss n_vss n_avdd n_vss n_avdd n_vss n_vss n_avdd n_vss n_vss )
 * Pair the terminals, with two-terminal parts in the d and g columns
 set first = ( d d g g d s )
 set second = ( g s s b b b )
@@ -184,17 +250,15 @@ repeat $#dev
 end
 echo "worst stress in $stress_device"
 echo "stress_v = $&stress"
+let stress_margin_mv = 1000 * (v(avdd)[0] - stress)
+echo "stress_margin_mv = $&stress_margin_mv"
 
-* Time the gate boost and release in the second 1.2 V cycle
-let gate_over = v(xcyc.gate) - v(cycin)
+* Time the gate boost in the second 1.2 V cycle
 meas tran boost_final find gate_over at=2.8u
 let boost_near = boost_final - 0.05
 meas tran boosted when gate_over=$&boost_near rise=2
 let turnon_ns = (boosted - 2.25005u) * 1e9
 echo "turnon_ns = $&turnon_ns"
-meas tran released when gate_over=0.3 fall=2
-let turnoff_ns = (released - 2.87505u) * 1e9
-echo "turnoff_ns = $&turnoff_ns"
 let boost_v = boost_final
 echo "boost_v = $&boost_v"
 
