@@ -66,8 +66,14 @@ Boost 0.18 V low
 Turn-on of 60 ns at ss and -40 C
    The precharged gate lifted the bottom plate before the top plate was connected, which starved the devices making the connection. The bottom plate is held low until a second detector with a higher threshold trips.
 
-Edge overshoot
-   The 100 ps track edge overshot internal nodes by up to 8 %. An RC filter on track (about 20 kohm and 76 fF), minimum inverters and 34 fF on the discharge node bring it to about 2 %. The bench's largest voltage across any two terminals is still 1 to 2 % above avdd (2.022 V at 1.98 V), from kicks of 20 to 40 mV that last under 1 ns on logic-level nodes. The devices on the boosted nodes stay within avdd plus 0.4 %. This is open.
+Opening instant against input
+   With the 9.5 pF array the first cut opened 3.3 to 13.9 ns after track fell, later at low inputs, a bow of 0.65 to 3.3 ns over the four corners and the four crossings ("open" is the gate falling through vin plus the gate-source voltage at which a replica of the main switch conducts 0.1 mS). pgate was released on the slow filtered track, which held the gate on the boost capacitor for 2 to 4 ns at low inputs, and a low input leaves the gate near the cascode's clamp, so the current-limited branch had to pull mid down with it. A second inverter now releases pgate at once, a pfet gated by vin pulls mid quickly to vin + |Vtp| and no lower, and mid goes to vss once the gate is low. The bow is 0.15 to 0.48 ns and the switch opens 2.7 to 7.5 ns after track falls.
+
+Edge kicks
+   Several kicks were traced in the waveforms and mended: a long wait device coupled the fall of mid into notready, the bottomlow and kick nodes floated between their devices and were kicked 0.1 V past the rails (each now has a keeper), and the kick came while the gate was at 0.95 V, so top dropped and pulled bottom 30 mV below vss (the kick now waits for ready). The largest voltage across two terminals of any device fell from 15 to 29 mV above the supply (first cut on the same load) to 11 to 18 mV, which is still open. What remains is the overshoot of a CMOS inverter's output past its rail by the Miller coupling of its own input, before the opposite device conducts: a minimum inverter with 5 fF on its output, driven by the same filtered track edge, overshoots avdd by 4.7, 11.7, 5.6 and 3.6 mV at tt_1v80_27C, ss_1v62_m40C, ss_1v62_125C and ff_1v98_125C.
+
+Leakage of the new pfets
+   The pfets that sit off in hold with avdd across them are 0.35 um long. At 0.15 um the two put 31 nA on the switch's power-down current at ff_1v98_125C, against 0.6 nA now.
 
 Ron at 125 C
    The worst Ron is at 125 C, not at -40 C, and it was 312 ohm at ss_1v62_125C with low passives. A two-finger 6 um switch with vout on the shared drain (4.5 fF) and a 9 x 9 um boost capacitor bring it to 268 ohm.

@@ -96,7 +96,7 @@ The architecture (mossplit ADC architecture) was reviewed against the requiremen
      - medium
      - The switch opens 4.6 to 8.2 ns after track falls depending on the input, a distortion that no DC bench sees.
      - The model is to take the opening instant against input from the bootstrap's run.
-     - ``bootstrap`` prints the opening instant over 0 to 1.2 V and its bow. The model is not built yet (``model`` in ``signoff/pending``).
+     - ``bootstrap`` prints the opening instant at five inputs over 0 to 1.2 V and its bow, held by the own row ``bootstrap_open_bow`` (at most 0.7 ns). The model is not built yet (``model`` in ``signoff/pending``).
    * - M6
      - medium
      - ``dc.inl_lsb`` is a whole number, so every corner read the limit and the margin was invisible.
@@ -105,8 +105,8 @@ The architecture (mossplit ADC architecture) was reviewed against the requiremen
    * - M7
      - low
      - The bootstrap put 2.01 to 2.02 V across a device at 1.98 V supply.
-     - Kick and wait devices mended so that no device sees more than the supply.
-     - ``bootstrap.stress_v`` and its margin held by own rows at every corner, and the crossings run.
+     - Kick and wait devices mended, with keepers on the nodes that floated. What remains is 11 to 18 mV above the supply, from the Miller overshoot of the switch's own inverters, so the fix is not complete.
+     - Own rows ``bootstrap_stress`` and ``bootstrap_stress_margin`` at every corner, both unmet and in ``signoff/pending``, and the crossings run.
    * - P1
      - high
      - The first cut's drivers on the larger array leave the MSB plate 0.1 LSB short 44 to 85 ns after its edge at ss_1v62_125C.
