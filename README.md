@@ -2,7 +2,7 @@
 
 mossplit is a 10-bit, 500 kS/s fully differential SAR ADC hard macro for an industrial sensor-interface chip on SKY130 (sky130A, sky130_fd_pr devices, sky130_fd_sc_hd logic). It runs from 1.62 to 1.98 V over -40 to 125 C, takes a 1.2 V reference and an 8 MHz clock from the board, and converts 2.4 Vpp differential into offset-binary codes. Between bursts the macro powers down to leakage and wakes to a valid code on a fixed schedule.
 
-The converter samples on the top plates of two split-capacitor DACs, each two 5-bit binary halves joined by one unit bridge capacitor with no dummy. Bootstrapped switches sample the input, a resistively loaded preamplifier drives a StrongARM latch, and a beta-multiplier bias feeds the preamplifier. One SystemVerilog controller runs the 16-cycle frame, power-down and wake-up.
+The converter samples on the top plates of two split-capacitor DACs, each two 5-bit binary halves of 12 x 12 um MIM units joined by one unit bridge capacitor with no dummy. Bootstrapped switches sample the input, a resistively loaded preamplifier drives a StrongARM latch, and a beta-multiplier bias feeds the preamplifier. One SystemVerilog controller runs the 16-cycle frame, power-down and wake-up. The DAC array is drawn by a gdstk script in common-centroid order inside a ring of dummy units, and every converter bench simulates its extracted netlist.
 
 ```
  vinp ─[bootstrap]─ top_p ────────────────┐               clk_cmp
@@ -14,52 +14,77 @@ The converter samples on the top plates of two split-capacitor DACs, each two 5-
                                                     └──► code[9:0], valid
 ```
 
+![DAC array layout](doc/cdac_layout.png)
+
 ## Results
 
-Figures from the sign-off run of CI (`signoff run signoff/adc.toml` in a clean clone, 2026-12-21), all on the schematic, since no block is drawn yet.
+Figures from CI's sign-off run on a clean clone (`signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml`, 2026-12-22, commit df9fc98). Every block is simulated from its schematic except the DAC array, which every converter bench, the noise bench and the array benches take from its extracted layout. Rows marked (own) are the project's own, from the design review; the others are the specification's. Rows with mismatch give the worst of their ten fixed-seed samples.
 
-| Row | Figure | Limit | tt_1v80_27C | ss_1v62_m40C | ss_1v62_125C | ff_1v98_125C |
-|---|---|---|---|---|---|---|
-| dc_linearity_tt, dc_linearity | dc.inl_lsb (two inputs 3/8 LSB either side of 15 code centres) | at most 1 LSB | 1 | 1 | 1 | 1 |
-| | dc.offset_lsb | reported | 0.062 | 0.065 | 0.124 | 0.134 |
-| | dc.gain_error_lsb | reported | -15.8 | -10.2 | -16.9 | -26.3 |
-| wakeup | wake.first_valid_us | at most 5 us | 2.064 | 2.064 | 2.064 | 2.064 |
-| pd_current | pd.analog_ua | at most 2 uA | | | | 0.0035 |
-| | pd.logic_ua (controller and interface cells, on transistors) | reported | | | | 0.20 |
-| power | power.total_uw | at most 180 uW | 42.9 | | | |
-| noise | noise.input_lsb (estimate: .noise of preamp and latch, plus kT/C of the schematic array) | at most 0.3 LSB | 0.103 | 0.087 | 0.119 | 0.178 |
-| bridge_parasitic | bridge.parasitic_units (schematic, 8 fF wire estimate; the row wants the extracted array) | at most 0.4 | 0.113 | 0.098 | 0.095 | 0.130 |
-| bias_startup | startup.settle_us | at most 1 us | 0.282 | 0.343 | 0.341 | 0.255 |
-| preamp_input_charge (own) | preamp.qin_ff | at most 25 fF | 21.3 | 16.0 | 22.6 | 23.6 |
-| preamp_tail_margin (own) | preamp.tail_margin_mv | at least 50 mV | | 193 | | |
+| Row | Figure | Limit | Netlist | tt_1v80_27C | ss_1v62_m40C | ss_1v62_125C | ff_1v98_125C |
+|---|---|---|---|---|---|---|---|
+| dc_linearity_tt, dc_linearity | dc.inl_lsb, a code distance (a whole number): the largest distance of the code of an input 3/8 LSB either side of a code centre from that code, over 15 codes | at most 1 LSB | blocks, extracted array | 1 | 0 | 0 | 1 |
+| | dc.offset_lsb | reported | blocks, extracted array | 0.062 | 0.000 | 0.000 | 0.062 |
+| | dc.gain_error_lsb | reported | blocks, extracted array | -5.76 | -4.39 | -5.76 | -8.78 |
+| top_low, top_high (own) | dc.top_min_v, dc.top_max_v over every decision | -0.1 to 1.72 V | blocks, extracted array | -0.003, 1.235 | -0.002, 1.245 | -0.002, 1.254 | -0.002, 1.249 |
+| mid_low, mid_high (own) | dc.mid_min_v, dc.mid_max_v over every decision | -0.1 to 1.3 V | blocks, extracted array | -0.024, 1.231 | -0.024, 1.227 | -0.023, 1.229 | -0.026, 1.231 |
+| | dc.plate_min_v, dc.plate_max_v over every decision | reported | blocks, extracted array | -0.270, 1.438 | -0.253, 1.438 | -0.228, 1.519 | -0.275, 1.450 |
+| | dc.preset_min_v, dc.preset_max_v at the return to preset | reported | blocks, extracted array | -0.829, 1.975 | -0.792, 1.973 | -0.805, 1.976 | -0.780, 1.962 |
+| | dc.vref_error_lsb just before every strobe | reported | blocks, extracted array | 0.023 | 0.026 | 0.026 | 0.020 |
+| wakeup | wake.first_valid_us | at most 5 us | blocks, extracted array | 2.064 | 2.064 | 2.064 | 2.064 |
+| pd_current | pd.analog_ua | at most 2 uA | blocks, extracted array | | | | 0.0070 |
+| | pd.logic_ua (controller and interface cells, on transistors) | reported | kit cells | | | | 0.20 |
+| power | power.total_uw | at most 180 uW | blocks, extracted array, kit cells | 54.3 | | | |
+| noise | noise.input_lsb (estimate: .noise of preamp and latch, plus kT/C of the extracted array) | at most 0.3 LSB | schematic comparator, extracted array | 0.097 | 0.083 | 0.111 | 0.123 |
+| bridge_parasitic | bridge.parasitic_units | at most 0.4 | extracted array | 0.100 | 0.088 | 0.087 | 0.114 |
+| bias_startup | startup.settle_us | at most 1 us | schematic | 0.107 | 0.148 | 0.128 | 0.098 |
+| bias_startup_mismatch (own) | startup.settle_us, 10 samples | at most 1 us | schematic | | 0.156 | | |
+| bias_pd_current (own) | bias.pd_ua | at most 0.1 uA | schematic | | | | 0.0030 |
+| preamp_gain (own) | preamp.gain | 4 to 6 | schematic | 4.97 | 4.51 | 5.32 | 4.74 |
+| preamp_bandwidth (own) | preamp.f3db_mhz | at least 20 MHz | schematic | 33.8 | 30.8 | 29.2 | 41.4 |
+| preamp_input_charge (own) | preamp.qin_ff | at most 25 fF | schematic | 16.5 | 7.4 | 21.9 | 23.4 |
+| preamp_tail_margin (own) | preamp.tail_margin_mv | at least 50 mV | schematic | | 236 | | |
+| strongarm_errors (own) | strongarm.errors | 0 | schematic | 0 | 0 | 0 | 0 |
+| strongarm_delay (own) | strongarm.delay_ns | at most 30 ns | schematic | 1.86 | 4.19 | 2.94 | 1.10 |
+| comparator_offset (own) | offset.offset_abs_mv, 10 samples | at most 5 mV | schematic | | **12.75, unmet** | | |
+| cdac_inl, cdac_dnl (own) | weights.inl_lsb, weights.dnl_lsb, 10 samples | at most 0.3, 0.45 LSB | extracted array | 0.086, 0.119 | | | |
+| bootstrap_stress (own) | bootstrap.stress_v | at most 1.98 V | schematic | 1.815 | 1.634 | 1.631 | **1.994, unmet** |
+| bootstrap_stress_margin (own) | bootstrap.stress_margin_mv | at least 0 | schematic | **-15.4** | **-14.4** | **-11.3** | **-13.6** |
+| bootstrap_open_bow (own) | bootstrap.open_bow_ns | at most 0.7 ns | schematic | 0.27 | 0.42 | 0.48 | 0.22 |
+| bootstrap_ron (own) | bootstrap.ron_max_ohm | at most 300 ohm | schematic | 147 | 148 | 240 | 158 |
+| bootstrap_settle (own) | bootstrap.settle_ns | at most 100 ns | schematic | 37.7 | 44.1 | 60.2 | 34.0 |
+| bootstrap_vout_junction (own) | bootstrap.cj_vout_ff | at most 5 fF | schematic | 4.03 | 4.27 | 4.51 | 3.86 |
 
-The model rows (model_sndr, model_inl, model_sfdr, model_agreement) and the logic rows (logic_bench, logic_reset and the flow's slack and violations) have no bench yet.
+The bootstrap's turn-on, pedestal, droop, first-sample and recharge rows hold at every corner too (doc/datasheet.rst lists them). The conductance-based bow and the hold current of the switch are rows added after this run. The model rows (model_sndr, model_inl, model_sfdr, model_agreement) and the logic rows (logic_bench, logic_reset and the flow's slack and violations) have no bench yet. `signoff/pending` lists every row that is not met or not built, with its reason. Two own rows are out of reach in this design, each after three recorded attempts (doc/attempts/): the comparator's offset, which needs offset storage or an over-range of the array, and the bootstrap's overstress, which is 11 to 18 mV of inverter overshoot above the supply for under a nanosecond.
 
-Every figure above comes from the schematic (no block is drawn yet) and names the run that made it. Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+The drawn array (signoff/cdac.toml) ends SIGNOFF PASS: zero DRC errors in KLayout's and Magic's decks, an LVS match of 93 devices, and the bridge row at every corner. The array with its ring and drivers is 168 x 184 um (cdac.area_um2 = 30936).
+
+The crossings outside CI's corners are recorded in doc/crossings.rst.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice, Icarus Verilog, Yosys and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice, Icarus Verilog, Yosys, Magic, KLayout and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine these two commands do all the set-up. The first builds the controller and runs the whole converter on transistors at the typical corner, printing its codes. The second runs the tests.
+On a fresh machine these two commands do all the set-up. The first builds the controller and the DAC array and runs the whole converter on transistors at the typical corner, printing its codes. The second runs the tests.
 
 ```
 make converter
 make test
 ```
 
-`make signoff` runs the whole sign-off (about six CPU-hours of transistor runs, 35 minutes on 8 cores), and `.ci/run` is what CI runs.
+`make signoff` runs the whole sign-off of the converter, `make crossings` the crossings, and `.ci/run` is what CI runs (about 23 minutes on 8 cores, doc/ci_time.rst).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the core that joins them (adc_core.spice) |
+| layout/ | The gdstk script of the DAC array and its picture |
 | rtl/ | The controller, sar_ctrl.sv, and its synthesis script |
-| benches/ | ngspice decks of the blocks, and the converter benches in Python |
-| mossplit/ | Measurement code used by the converter benches |
-| sizing/ | The gm/ID table generator |
-| scripts/ | The kit-cell netlist writer |
-| signoff/ | The sign-off configuration, the copy of the locked limits, and the pending list |
+| benches/ | ngspice decks of the blocks, and the converter and array benches in Python |
+| mossplit/ | Measurement code used by the benches |
+| sizing/ | The gm/ID, driver settling, latch regeneration and array mismatch tables |
+| scripts/ | The kit-cell netlist writer and the results table writer |
+| signoff/ | The sign-off configurations, the copies of the locked limits, and the pending list |
+| crossings/ | The configuration of the crossings, kept outside signoff/ |
 | tests/ | Unit tests, and the planted faults in tests/faults/ |
-| doc/ | Datasheet, design review, design notes and CI times |
+| doc/ | Datasheet, design review, design notes, crossings, attempt records and CI times |
