@@ -93,7 +93,7 @@ xmid_p mid track_b mid_rst vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * the strobe allows. The plate's real load, its units in series with the rest of the array, is smaller.
 * The LSB half runs at three times its matched conductance. When b9 falls and b8 rises, every array
 * node first jumps by the conductance-weighted step, 8/124 of vref with these sizes against 8/93 at
-* twice, which would take mid_n to the edge of its 1.3 V window.
+* twice, which would carry mid_n from its 1.2 V reset to about 1.30 V.
 * Wide devices are repeated 6 um instances, drawn as 6 um fingers of one device.
 
 * b9, 16 units
