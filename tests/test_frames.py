@@ -170,3 +170,26 @@ def test_measures_are_read_and_failures_caught():
         converter.measures(log, ["i_vref"])
     with pytest.raises(RuntimeError):
         converter.measures(log + " meas tran first_valid when v(valid)=0.9 rise=1 failed!\n", ["first_valid"])
+
+
+def fake_attenuation(before, after):
+    def run(self, name, deck):
+        assert "top_diff" in deck
+        return self.folder, f"top_before = {before}\ntop_after = {after}\n"
+    return run
+
+
+def test_attenuation_is_the_msb_step_over_vref(tmp_path, monkeypatch):
+    monkeypatch.setattr(converter.Runner, "run", fake_attenuation(0.0, -1.19))
+    runner = converter.Runner(tmp_path, "h", "n", ".", 1.8, 1.2)
+    assert runner.attenuation() == pytest.approx(1.19 / 1.2)
+
+
+def test_attenuation_of_a_broken_array_or_a_wrong_sign_fails(tmp_path, monkeypatch):
+    runner = converter.Runner(tmp_path, "h", "n", ".", 1.8, 1.2)
+    monkeypatch.setattr(converter.Runner, "run", fake_attenuation(0.0, -0.6))
+    with pytest.raises(RuntimeError):
+        runner.attenuation()
+    monkeypatch.setattr(converter.Runner, "run", fake_attenuation(0.0, 1.19))
+    with pytest.raises(RuntimeError):
+        runner.attenuation()
