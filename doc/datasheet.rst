@@ -71,7 +71,7 @@ Releasing ``pd`` starts the bias at once. The first frame starts two clock edges
 Results
 -------
 
-Figures from CI's sign-off run on a clean clone (``signoff run signoff/adc.toml`` and ``signoff run signoff/cdac.toml``, 2026-12-22, commit df9fc98). The converter benches run every block on transistors, the DAC array from its extracted layout and the controller as RTL (as its synthesized kit cells for power and power-down). Rows with mismatch give the worst of ten fixed-seed samples.
+Figures from CI's sign-off run on a clean clone (``signoff run signoff/adc.toml`` and ``signoff run signoff/cdac.toml``, 2026-12-22, commit 7b62a0c). The converter benches run every block on transistors, the DAC array from its extracted layout and the controller as RTL (as its synthesized kit cells for power and power-down). Rows with mismatch give the worst of ten fixed-seed samples.
 
 .. list-table:: Converter
    :header-rows: 1

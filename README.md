@@ -18,7 +18,7 @@ The converter samples on the top plates of two split-capacitor DACs, each two 5-
 
 ## Results
 
-Figures from CI's sign-off run on a clean clone (`signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml`, 2026-12-22, commit df9fc98). Every block is simulated from its schematic except the DAC array, which every converter bench, the noise bench and the array benches take from its extracted layout. Rows marked (own) are the project's own, from the design review; the others are the specification's. Rows with mismatch give the worst of their ten fixed-seed samples.
+Figures from CI's sign-off run on a clean clone (`signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml`, 2026-12-22, commit 7b62a0c). Every block is simulated from its schematic except the DAC array, which every converter bench, the noise bench and the array benches take from its extracted layout. Rows marked (own) are the project's own, from the design review; the others are the specification's. Rows with mismatch give the worst of their ten fixed-seed samples.
 
 | Row | Figure | Limit | Netlist | tt_1v80_27C | ss_1v62_m40C | ss_1v62_125C | ff_1v98_125C |
 |---|---|---|---|---|---|---|---|
@@ -53,8 +53,10 @@ Figures from CI's sign-off run on a clean clone (`signoff run signoff/adc.toml` 
 | bootstrap_ron (own) | bootstrap.ron_max_ohm | at most 300 ohm | schematic | 147 | 148 | 240 | 158 |
 | bootstrap_settle (own) | bootstrap.settle_ns | at most 100 ns | schematic | 37.7 | 44.1 | 60.2 | 34.0 |
 | bootstrap_vout_junction (own) | bootstrap.cj_vout_ff | at most 5 fF | schematic | 4.03 | 4.27 | 4.51 | 3.86 |
+| bootstrap_open_bow_conductance (own) | bootstrap_open.open_bow_ns, open at 100 uS of channel conductance | at most 0.7 ns | schematic | 0.26 | 0.43 | 0.48 | 0.22 |
+| bootstrap_hold_current (own) | bootstrap.pd_ua | at most 0.15 uA | schematic | 0.00003 | 0.00003 | 0.0002 | 0.0006 |
 
-The bootstrap's turn-on, pedestal, droop, first-sample and recharge rows hold at every corner too (doc/datasheet.rst lists them). The conductance-based bow and the hold current of the switch are rows added after this run. The model rows (model_sndr, model_inl, model_sfdr, model_agreement) and the logic rows (logic_bench, logic_reset and the flow's slack and violations) have no bench yet. `signoff/pending` lists every row that is not met or not built, with its reason. Two own rows are out of reach in this design, each after three recorded attempts (doc/attempts/): the comparator's offset, which needs offset storage or an over-range of the array, and the bootstrap's overstress, which is 11 to 18 mV of inverter overshoot above the supply for under a nanosecond.
+The bootstrap's turn-on, pedestal, droop, first-sample and recharge rows hold at every corner too (doc/datasheet.rst lists them). The model rows (model_sndr, model_inl, model_sfdr, model_agreement) and the logic rows (logic_bench, logic_reset and the flow's slack and violations) have no bench yet. `signoff/pending` lists every row that is not met or not built, with its reason. Two own rows are out of reach in this design, each after three recorded attempts (doc/attempts/): the comparator's offset, which needs offset storage or an over-range of the array, and the bootstrap's overstress, which is 11 to 18 mV of inverter overshoot above the supply for under a nanosecond.
 
 The drawn array (signoff/cdac.toml) ends SIGNOFF PASS: zero DRC errors in KLayout's and Magic's decks, an LVS match of 93 devices, and the bridge row at every corner. The array with its ring and drivers is 168 x 184 um (cdac.area_um2 = 30936).
 
@@ -71,7 +73,7 @@ make converter
 make test
 ```
 
-`make signoff` runs the whole sign-off of the converter, `make crossings` the crossings, and `.ci/run` is what CI runs (about 23 minutes on 8 cores, doc/ci_time.rst).
+`make signoff` runs the whole sign-off of the converter, `make crossings` the crossings, and `.ci/run` is what CI runs (about 18 minutes on an idle 8-core machine, doc/ci_time.rst).
 
 ## Layout of the project
 
