@@ -128,8 +128,9 @@ xcore vinp vinn vref avdd dvdd 0 pd_a track track_b clk_cmp
 
 
 def deck(title, header, netlist, root, body, control, logic="cosim", reltol="1e-3"):
-    """A converter deck around the core, with the controller as RTL or as cells."""
-    controller = logic_block(root) if logic == "cosim" else cells_block(root)
+    """A converter deck around the core, with the controller as RTL, as cells, or (None) left to
+    sources in the body."""
+    controller = {"cosim": logic_block, "cells": cells_block}[logic](root) if logic else ""
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -254,19 +255,8 @@ tran 1n {after + 1.0:.1f}n
 let top_diff = v(xcore.top_p) - v(xcore.top_n)
 meas tran top_before find top_diff at={before:.1f}n
 meas tran top_after find top_diff at={after:.1f}n"""
-    return f"""attenuation of the DAC at the top nodes
-.include {header}
-.include {netlist}
-{core_block(root)}
-{supplies_block()}
-{body}
-.options method=gear reltol=1e-4
-.control
-set num_threads=1
-{control}
-.endc
-.end
-"""
+    return deck("attenuation of the DAC at the top nodes", header, netlist, root, body, control,
+                logic=None, reltol="1e-4")
 
 
 class Runner:
@@ -294,12 +284,12 @@ class Runner:
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
                                        stdout=log_file, stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
+        code = os.waitstatus_to_exitcode(status)
         with self.lock:
             self.cpu_seconds += usage.ru_utime + usage.ru_stime
         log = (folder / "run.log").read_text()
-        if process.returncode != 0 or "error" in log.lower():
-            raise RuntimeError(f"ngspice failed in {folder} (exit {process.returncode})")
+        if code != 0 or "error" in log.lower():
+            raise RuntimeError(f"ngspice failed in {folder} (exit {code})")
         return folder, log
 
     def attenuation(self):
