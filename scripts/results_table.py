@@ -11,7 +11,9 @@ CORNERS = ["tt_1v80_27C", "ss_1v62_m40C", "ss_1v62_125C", "ff_1v98_125C"]
 def table(values_csv, limits):
     """Markdown rows of every row's figure at every corner, the worst sample where samples ran."""
     figures = {}
-    for record in csv.DictReader(open(values_csv)):
+    with open(values_csv) as handle:
+        records = list(csv.DictReader(handle))
+    for record in records:
         corner = record["where"].split(" sample")[0]
         value = float(record["value"])
         kept = figures.setdefault(record["row"], {}).get(corner)
