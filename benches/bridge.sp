@@ -2,8 +2,8 @@ bridge-node capacitance of the DAC
 * DAC as in conversion, top held at the common mode, bottoms at their rest rails
 vref vref 0 {vref}
 vtop top 0 0.6
-vtrack track 0 0
-vtrack_b track_b 0 {vdd}
+vreset reset 0 0
+vreset_b reset_b 0 {vdd}
 vd9 d9 0 0
 vd8 d8 0 {vdd}
 vd7 d7 0 {vdd}
@@ -14,7 +14,7 @@ vd3 d3 0 {vdd}
 vd2 d2 0 {vdd}
 vd1 d1 0 {vdd}
 vd0 d0 0 {vdd}
-xdac vref 0 top mid 0 track track_b d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cdac
+xdac vref 0 top mid 0 reset reset_b d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 cdac
 
 * drive mid with a small AC signal and read its charging current
 vmid mid 0 dc 0.3 ac 1

@@ -189,15 +189,51 @@ module logic_tb;
                             dut.controller.clk_cmp, dut.controller.dp, dut.controller.dn));
     end
 
+    // return monitor
+    // The bits that must be back at the preset in each cycle of the return, and the switch
+    // and gate states of each cycle, checked after every edge of a running frame.
+    int return_checks = 0;
+
+    function automatic logic [9:0] back_by(input logic [3:0] c);
+        case (c)
+            4'd15:   return 10'b00_0001_0000;
+            4'd0:    return 10'b00_0001_1000;
+            4'd1:    return 10'b10_0001_1100;
+            4'd2:    return 10'b11_0001_1111;
+            default: return 10'b11_1111_1111;
+        endcase
+    endfunction
+
+    always @(posedge clk) begin
+        logic [3:0] c;
+        #0.002;
+        c = dut.controller.cycle;
+        if (armed && rst_n === 1'b1 && dut.controller.parked === 1'b0 && (c >= 4'd15 || c <= 4'd4)) begin
+            return_checks++;
+            check(((dut.controller.dn ^ PRESET) & back_by(c)) == 10'd0 && dut.controller.dp === ~dut.controller.dn,
+                  $sformatf("cycle %0d: dn %b dp %b, expected bits %b at the preset", c,
+                            dut.controller.dn, dut.controller.dp, back_by(c)));
+            check(dut.controller.track === (c <= 4'd4) && dut.controller.preset === (c >= 4'd15 || c <= 4'd3)
+                  && dut.controller.mid_reset === (c == 4'd3 || c == 4'd4) && dut.controller.clk_cmp === 1'b0,
+                  $sformatf("cycle %0d: track %b preset %b mid_reset %b clk_cmp %b", c, dut.controller.track,
+                            dut.controller.preset, dut.controller.mid_reset, dut.controller.clk_cmp));
+            check(dut.controller.track_b === !dut.controller.track && dut.controller.preset_b === !dut.controller.preset
+                  && dut.controller.mid_reset_b === !dut.controller.mid_reset,
+                  $sformatf("cycle %0d: a complement output disagrees", c));
+        end
+    end
+
     // hold-down monitor
     bit held_down = 1'b0;
     string down_reason = "";
 
     task automatic check_down(input string what);
         check(dut.controller.pd_a === 1'b1 && dut.controller.track === 1'b0 && dut.controller.clk_cmp === 1'b0
-              && valid === 1'b0 && late_valid === 1'b0,
-              $sformatf("%s: analog not held down (pd_a %b, track %b, clk_cmp %b, valid %b)", what,
-                        dut.controller.pd_a, dut.controller.track, dut.controller.clk_cmp, valid));
+              && valid === 1'b0 && late_valid === 1'b0 && dut.controller.preset === 1'b1
+              && dut.controller.mid_reset === 1'b1 && dut.controller.dn === PRESET,
+              $sformatf("%s: analog not held down (pd_a %b, track %b, clk_cmp %b, valid %b, preset %b, mid_reset %b, dn %b)",
+                        what, dut.controller.pd_a, dut.controller.track, dut.controller.clk_cmp, valid,
+                        dut.controller.preset, dut.controller.mid_reset, dut.controller.dn));
     endtask
 
     always @(dut.controller.pd_a, dut.controller.track, dut.controller.clk_cmp, valid, late_valid) begin
@@ -217,6 +253,9 @@ module logic_tb;
                         dut.controller.track, dut.controller.track_b, dut.controller.clk_cmp));
         check(dut.controller.dp === ~PRESET && dut.controller.dn === PRESET,
               $sformatf("%s: dp %b dn %b, expected the preset", what, dut.controller.dp, dut.controller.dn));
+        check(dut.controller.preset === 1'b1 && dut.controller.mid_reset === 1'b1,
+              $sformatf("%s: preset %b mid_reset %b, expected the pre-track switches and mid gates closed", what,
+                        dut.controller.preset, dut.controller.mid_reset));
         check(dut.controller.pd_a === pd,
               $sformatf("%s: pd_a %b with pd %b", what, dut.controller.pd_a, pd));
     endtask
@@ -284,6 +323,19 @@ module logic_tb;
                         what, valids - prior));
         to_fall = track_fell - released;
         to_valid = valid_rose - released;
+    endtask
+
+    // After a power-down the return runs on the clock: the frame steps to cycle 15 from a
+    // decision, returns the preset with the switches closed, and parks after cycle 3 or 4.
+    task automatic await_park(input string what, input int most);
+        int n;
+        n = 0;
+        while (dut.controller.parked !== 1'b1 && n < most) begin
+            @(posedge clk);
+            #0.001;
+            n++;
+        end
+        check(dut.controller.parked === 1'b1, $sformatf("%s: not parked within %0d edges", what, most));
     endtask
 
     // report a group
@@ -378,6 +430,7 @@ module logic_tb;
         check(same_time(down_at - strobe_at, 2 * CLOCK_NS) && dut.controller.pd_a === 1'b1,
               "c: pd_a not high at the second edge after pd");
         prior = valids;
+        await_park("c", 4);
         down_reason = "c";
         held_down = 1'b1;
         check_down("c");
@@ -389,7 +442,7 @@ module logic_tb;
         @(posedge clk);
         #20 pd = 1'b0;
         expect_wake("c", to_fall, to_valid);
-        end_group("c. pd 10 ns into valid: full strobe, none while down, wake-up on time");
+        end_group("c. pd 10 ns into valid: full strobe, return completed, none while down, wake-up on time");
 
         // d. pd in cycle 13
         start_group();
@@ -403,8 +456,11 @@ module logic_tb;
               "d: frame did not step to cycle 14 at the first edge after pd");
         @(posedge clk);
         #0.001;
+        check(dut.controller.pd_a === 1'b1 && dut.controller.track === 1'b0 && dut.controller.cycle === 4'd15
+              && dut.controller.clk_cmp === 1'b0, "d: frame not aborted into the return at the second edge after pd");
+        await_park("d", 5);
         down_reason = "d";
-        check_down("d: abort edge");
+        check_down("d: parked");
         held_down = 1'b1;
         #(3 * FRAME_NS);
         check_down("d");
@@ -414,15 +470,15 @@ module logic_tb;
         @(posedge clk);
         #50 pd = 1'b0;
         expect_wake("d", to_fall, to_valid);
-        end_group("d. pd in cycle 13: no valid from the aborted frame, analog down at the abort edge");
+        end_group("d. pd in cycle 13: no valid from the aborted frame, return to preset on the clock, then held down");
 
-        // e. clock stopped three cycles after pd
+        // e. clock stopped seven cycles after pd
         start_group();
         apply(centre(640));
         await_cycle(8, "e");
         prior = valids;
         #20 pd = 1'b1;
-        repeat (3) @(posedge clk);
+        repeat (7) @(posedge clk);
         running = 1'b0;
         #0.001;
         down_reason = "e: clock stopped";
@@ -510,8 +566,8 @@ module logic_tb;
         end
         check(!fresh && dropped == wakeups,
               $sformatf("g: %0d codes dropped after %0d wake-ups", dropped, wakeups));
-        end_group($sformatf("g. DISCARD = 1: %0d first codes dropped after %0d wake-ups, %0d later codes delivered",
-                            dropped, wakeups, kept));
+        end_group($sformatf("g. DISCARD = 1: %0d first codes dropped after %0d wake-ups, %0d later codes delivered; return to preset checked at %0d edges in all",
+                            dropped, wakeups, kept, return_checks));
 
         $display("logic_tb: done, %0d checks, %0d failures", checks, failures);
         $finish;

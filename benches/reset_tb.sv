@@ -8,7 +8,7 @@ module reset_case #(
 ) ();
 
     localparam real CLOCK_NS = 125.0;
-    localparam int WIDTH = 35;
+    localparam int WIDTH = 39;
 
     // Count in a loop: Icarus 13 miscounts $countones of an expression.
     function automatic int ones(input logic [WIDTH-1:0] value);
@@ -26,6 +26,10 @@ module reset_case #(
     logic pd_a;
     logic track;
     logic track_b;
+    logic preset;
+    logic preset_b;
+    logic mid_reset;
+    logic mid_reset_b;
     logic clk_cmp;
     logic [9:0] dp;
     logic [9:0] dn;
@@ -33,10 +37,11 @@ module reset_case #(
     logic valid;
 
     sar_ctrl controller (
-        .clk, .rst_n, .pd, .cmp, .pd_a, .track, .track_b, .clk_cmp, .dp, .dn, .code, .valid
+        .clk, .rst_n, .pd, .cmp, .pd_a, .track, .track_b, .preset, .preset_b, .mid_reset, .mid_reset_b,
+        .clk_cmp, .dp, .dn, .code, .valid
     );
 
-    wire [WIDTH-1:0] outputs = {pd_a, track, track_b, clk_cmp, dp, dn, code, valid};
+    wire [WIDTH-1:0] outputs = {pd_a, track, track_b, preset, preset_b, mid_reset, mid_reset_b, clk_cmp, dp, dn, code, valid};
 
     logic [WIDTH-1:0] ever_unknown = '0;
     int checks = 0;
@@ -55,8 +60,12 @@ module reset_case #(
             return $sformatf("dp[%0d]", b - 21);
         case (b)
             31: return "clk_cmp";
-            32: return "track_b";
-            33: return "track";
+            32: return "mid_reset_b";
+            33: return "mid_reset";
+            34: return "preset_b";
+            35: return "preset";
+            36: return "track_b";
+            37: return "track";
             default: return "pd_a";
         endcase
     endfunction

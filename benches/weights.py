@@ -39,15 +39,15 @@ def deck(env):
 .include {env['header']}
 .include {env['netlist']}
 vref vref 0 dc {env['vref']} ac 1
-vtrack track_src 0 0
-rtrack track_src track 100
-vtrack_b track_b_src 0 {vdd}
-rtrack_b track_b_src track_b 100
+vreset reset_src 0 0
+rreset reset_src reset 100
+vreset_b reset_b_src 0 {vdd}
+rreset_b reset_b_src reset_b 100
 vtop_p top_p 0 {env['vref'] / 2}
 vtop_n top_n 0 {env['vref'] / 2}
 {chr(10).join(drivers)}
-xdac_p vref 0 top_p mid_p 0 track track_b {inputs['p']} cdac
-xdac_n vref 0 top_n mid_n vref track track_b {inputs['n']} cdac
+xdac_p vref 0 top_p mid_p 0 reset reset_b {inputs['p']} cdac
+xdac_n vref 0 top_n mid_n vref reset reset_b {inputs['n']} cdac
 .control
 set num_threads=1
 {chr(10).join(steps)}

@@ -1,5 +1,5 @@
 * split-capacitor DAC, one side
-.subckt cdac vref vss top mid mid_rst track track_b d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+.subckt cdac vref vss top mid mid_rst reset reset_b d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 
 * 12 x 12 um MIM unit, 295 fF at tt. The kit draws each instance with a sigma of 0.47 %·um / sqrt(W L),
 * 0.039 % here, which keeps the pair's INL under 0.09 LSB in 99.9 % of samples (sizing/mismatch.py).
@@ -82,8 +82,10 @@ xc0_0 mid b0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * bridge, one unit and no dummy, met3 plate on top so its bottom-plate parasitic stays off mid
 xbridge mid top sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * mid reset gate
-xmid_n mid track mid_rst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its junction is part of the bridge-node parasitic
-xmid_p mid track_b mid_rst vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, mid only needs to reach its rail within the 625 ns track
+* It stays open until the LSB half is back at its preset, which returns mid to within vref/32
+* of its rail by charge alone, so the gate only trims that in the last 250 ns of track.
+xmid_n mid reset mid_rst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its junction is part of the bridge-node parasitic
+xmid_p mid reset_b mid_rst vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a stronger gate would add to mid's parasitic
 
 * bottom-plate drivers, inverting, from vref
 * The lvt PMOS keeps 0.6 V of overdrive from the 1.2 V vref at ss and -40 C, and a gate at dvdd turns it off.

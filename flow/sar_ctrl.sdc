@@ -58,7 +58,7 @@ set_false_path -hold -from [get_ports {pd rst_n}]
 # analog outputs
 # Each crosses a kit buffer and about 100 um of wire to its analog block;
 # 5 ns covers both, far ahead of the strobe half a period later.
-set analog_outputs [get_ports {dp[*] dn[*] track track_b pd_a}]
+set analog_outputs [get_ports {dp[*] dn[*] track track_b preset preset_b mid_reset mid_reset_b pd_a}]
 set_output_delay -clock clk -max 5.0 $analog_outputs
 set_output_delay -clock clk -min 0.0 $analog_outputs
 

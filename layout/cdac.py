@@ -419,10 +419,10 @@ def main():
     # run the gates out to their labels and the rings to the rails at the right
     pad = nmos.pads[0]
     box(MET1, pad[0], nmos.ring[1] - 1.0, pad[2], pad[3])
-    label(MET1, "track", Device.centre(pad), nmos.ring[1] - 0.8)
+    label(MET1, "reset", Device.centre(pad), nmos.ring[1] - 0.8)
     pad = pmos.pads[0]
     box(MET1, pad[0], pad[1], pad[2], pmos.ring[3] + 1.0)
-    label(MET1, "track_b", Device.centre(pad), pmos.ring[3] + 0.8)
+    label(MET1, "reset_b", Device.centre(pad), pmos.ring[3] + 0.8)
     rail_x = {"vss": gate_x + 3.5, "vref": gate_x + 4.5}
     for device, net, rail in ((nmos, "vss", vss_y), (pmos, "vref", vref_y + 0.5)):
         side = device.ring[2] - 0.085

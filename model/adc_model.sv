@@ -47,12 +47,17 @@ module adc_model #(
     logic       pd_a;
     logic       track;
     logic       track_b;
+    logic       preset;
+    logic       preset_b;
+    logic       mid_reset;
+    logic       mid_reset_b;
     logic       clk_cmp;
     logic [9:0] dp;
     logic [9:0] dn;
 
     sar_ctrl #(.DISCARD(DISCARD)) controller (
-        .clk, .rst_n, .pd, .cmp, .pd_a, .track, .track_b, .clk_cmp, .dp, .dn, .code, .valid
+        .clk, .rst_n, .pd, .cmp, .pd_a, .track, .track_b, .preset, .preset_b, .mid_reset, .mid_reset_b,
+        .clk_cmp, .dp, .dn, .code, .valid
     );
 
     // array state a side: 0 is P, 1 is N

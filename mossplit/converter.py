@@ -15,10 +15,11 @@ TRACK_RISE_NS = 100.0
 TRACK_FALL_NS = 400.0
 ATTENUATION_STEP_NS = 500.0
 ATTENUATION_SETTLE_NS = 100.0
+INPUT_LEAD_NS = 6 * CLOCK_NS
 COSIM_VVP = "build/rtl/sar_ctrl_cosim.vvp"
 CELLS_NETLIST = "build/rtl/sar_ctrl_cells.spice"
 
-LOGIC_OUTPUTS = (["pd_a", "track", "track_b", "clk_cmp"]
+LOGIC_OUTPUTS = (["pd_a", "track", "track_b", "preset", "preset_b", "mid_reset", "mid_reset_b", "clk_cmp"]
                  + [f"dp{bit}" for bit in range(9, -1, -1)]
                  + [f"dn{bit}" for bit in range(9, -1, -1)])
 CODE_OUTPUTS = frames.CODE_NODES + ["valid"]
@@ -30,10 +31,11 @@ def frame_start_ns(index):
 
 
 def input_pwl(values, common_mode, sign):
-    """One side's input, stepped at the start of each frame's track."""
+    """One side's input, stepped in the middle of the decisions of the frame before each frame,
+    while the top nodes are held, so that every input has settled when the return begins."""
     points = [(0.0, values[0])]
     for index, value in enumerate(values[1:], start=1):
-        start = frame_start_ns(index)
+        start = frame_start_ns(index) - INPUT_LEAD_NS
         points += [(start, values[index - 1]), (start + 10.0, value)]
     return " ".join(f"{t:.3f}n {common_mode + sign * v / 2:.7f}" for t, v in points)
 
@@ -121,7 +123,7 @@ rinn vinn_src vinn 100
 
 def core_block(root):
     return f""".include {Path(root) / 'cells/adc_core.spice'}
-xcore vinp vinn vref avdd dvdd 0 pd_a track track_b clk_cmp
+xcore vinp vinn vref avdd dvdd 0 pd_a track track_b preset preset_b mid_reset mid_reset_b clk_cmp
 + {' '.join(f'dp{b}' for b in range(9, -1, -1))}
 + {' '.join(f'dn{b}' for b in range(9, -1, -1))} cmp adc_core
 """
@@ -163,10 +165,11 @@ def window_mask(windows):
 
 
 def array_measures(count):
-    """Extremes of every array node over the decisions and over the return to preset, and the
-    largest reference error just before a strobe, for a run of count frames."""
+    """Extremes of every array node over the decisions and over the return to preset and the
+    track that follows it, and the largest reference error just before a strobe, for a run of
+    count frames."""
     decisions = [(frame_start_ns(k) + 5 * CLOCK_NS, frame_start_ns(k) + 15 * CLOCK_NS) for k in range(count)]
-    presets = [(frame_start_ns(k) + 15 * CLOCK_NS, frame_start_ns(k) + 16 * CLOCK_NS) for k in range(count)]
+    presets = [(frame_start_ns(k) - CLOCK_NS, frame_start_ns(k) + 5 * CLOCK_NS) for k in range(count)]
     strobes = [(frame_start_ns(k) + c * CLOCK_NS + CLOCK_NS / 2 - STROBE_WINDOW_NS,
                 frame_start_ns(k) + c * CLOCK_NS + CLOCK_NS / 2)
                for k in range(count) for c in range(5, 15)]
@@ -187,6 +190,28 @@ def array_measures(count):
     return "\n".join(lines)
 
 
+def span_measures(name, start_ns, stop_ns):
+    """Lowest and highest voltage of every array node from start to stop, named after the span."""
+    lines = [f"let {name} = {window_mask([(start_ns, stop_ns)])}"]
+    for group, nodes in ARRAY_NODES.items():
+        for index, node in enumerate(nodes):
+            label = f"{name}_{group}{index}"
+            lines += [f"let {label}_lo = vecmin(v({node})*{name} + 9*(1-{name}))",
+                      f"let {label}_hi = vecmax(v({node})*{name} - 9*(1-{name}))",
+                      f'echo "{label}_lo = $&{label}_lo"', f'echo "{label}_hi = $&{label}_hi"']
+    return "\n".join(lines)
+
+
+def span_extremes(log, name):
+    """Lowest and highest value of each array group over a span that span_measures wrote."""
+    names = [f"{name}_{group}{index}_{kind}" for group, nodes in ARRAY_NODES.items()
+             for index in range(len(nodes)) for kind in ("lo", "hi")]
+    values = measures(log, names)
+    return {group: (min(values[f"{name}_{group}{index}_lo"] for index in range(len(nodes))),
+                    max(values[f"{name}_{group}{index}_hi"] for index in range(len(nodes))))
+            for group, nodes in ARRAY_NODES.items()}
+
+
 def array_saves():
     return " ".join(node for nodes in ARRAY_NODES.values() for node in nodes) + " vref vref_board"
 
@@ -203,11 +228,12 @@ wrdata codes.txt {' '.join(CODE_OUTPUTS)}"""
 
 
 class Extremes:
-    """Lowest and highest value of each array group, over the decisions and the preset return."""
+    """Lowest and highest value of each array group, over the decisions and over the return to
+    preset with the track after it."""
 
     def __init__(self):
         self.decide = {group: [float("inf"), float("-inf")] for group in ARRAY_NODES}
-        self.preset = [float("inf"), float("-inf")]
+        self.preset = {group: [float("inf"), float("-inf")] for group in ARRAY_NODES}
         self.vref_error = 0.0
 
     def update(self, log):
@@ -219,8 +245,8 @@ class Extremes:
                 name = f"{group}{index}"
                 self.decide[group][0] = min(self.decide[group][0], values[f"{name}_lo"])
                 self.decide[group][1] = max(self.decide[group][1], values[f"{name}_hi"])
-                self.preset[0] = min(self.preset[0], values[f"{name}_plo"])
-                self.preset[1] = max(self.preset[1], values[f"{name}_phi"])
+                self.preset[group][0] = min(self.preset[group][0], values[f"{name}_plo"])
+                self.preset[group][1] = max(self.preset[group][1], values[f"{name}_phi"])
         self.vref_error = max(self.vref_error, values["vref_drop"])
 
 
@@ -241,6 +267,10 @@ def attenuation_deck(header, netlist, root):
 vpd_a pd_a 0 0
 vtrack track 0 pwl(0 0 {TRACK_RISE_NS}n 0 {TRACK_RISE_NS + 0.1}n {{vdd}} {TRACK_FALL_NS}n {{vdd}} {TRACK_FALL_NS + 0.1}n 0)
 vtrack_b track_b 0 pwl(0 {{vdd}} {TRACK_RISE_NS}n {{vdd}} {TRACK_RISE_NS + 0.1}n 0 {TRACK_FALL_NS}n 0 {TRACK_FALL_NS + 0.1}n {{vdd}})
+vmid_reset mid_reset 0 pwl(0 0 {TRACK_RISE_NS}n 0 {TRACK_RISE_NS + 0.1}n {{vdd}} {TRACK_FALL_NS}n {{vdd}} {TRACK_FALL_NS + 0.1}n 0)
+vmid_reset_b mid_reset_b 0 pwl(0 {{vdd}} {TRACK_RISE_NS}n {{vdd}} {TRACK_RISE_NS + 0.1}n 0 {TRACK_FALL_NS}n 0 {TRACK_FALL_NS + 0.1}n {{vdd}})
+vpreset preset 0 0
+vpreset_b preset_b 0 {{vdd}}
 vclk_cmp clk_cmp 0 0
 {chr(10).join(sources)}
 vinp_src vinp_src 0 0.6

@@ -95,7 +95,8 @@ def array_deck(env):
 vpd pd 0 0
 vref vref 0 dc {{vref}} ac 0
 vtrack track 0 0
-vtrack_b track_b 0 {{vdd}}
+vreset reset 0 0
+vreset_b reset_b 0 {{vdd}}
 vclk_cmp clk_cmp 0 0
 vin_held vin_held 0 {{vref/2}}
 {newline.join(sources)}
@@ -107,10 +108,12 @@ vmid_p mid_p 0 dc 0 ac 0
 vmid_n mid_n 0 dc {{vref}} ac 0
 
 * front end as in the core, with the core's wire estimate on each top node
-xdac_p vref 0 top_p mid_p 0 track track_b {inputs['p']} cdac
-xdac_n vref 0 top_n mid_n vref track track_b {inputs['n']} cdac
+xdac_p vref 0 top_p mid_p 0 reset reset_b {inputs['p']} cdac
+xdac_n vref 0 top_n mid_n vref reset reset_b {inputs['n']} cdac
 xboot_p avdd 0 track vin_held top_p bootstrap
 xboot_n avdd 0 track vin_held top_n bootstrap
+xpre_p avdd 0 0 avdd vin_held top_p pretrack
+xpre_n avdd 0 0 avdd vin_held top_n pretrack
 ctop_p top_p 0 8f
 ctop_n top_n 0 8f
 xbias avdd 0 pd ibias bias

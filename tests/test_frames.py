@@ -53,24 +53,25 @@ def test_a_garbled_table_fails(tmp_path):
         frames.read_table(path)
 
 
-def test_input_steps_at_each_frame_start():
+def test_input_steps_in_the_decisions_of_the_frame_before():
     pwl = converter.input_pwl([0.1, -0.2], 0.6, +1).split()
     assert pwl[:2] == ["0.000n", "0.6500000"]
-    start = converter.frame_start_ns(1)
+    start = converter.frame_start_ns(1) - 6 * converter.CLOCK_NS
+    assert converter.frame_start_ns(0) + 5 * converter.CLOCK_NS < start < converter.frame_start_ns(1) - converter.CLOCK_NS
     assert pwl[2] == f"{start:.3f}n" and pwl[3] == "0.6500000"
     assert pwl[5] == "0.5000000"
     negative = converter.input_pwl([0.1], 0.6, -1).split()
     assert negative[1] == "0.5500000"
 
 
-def array_log(low, high, preset, vref_drop):
+def array_log(low, high, preset_low, preset_high, vref_drop):
     lines = []
     for group, nodes in converter.ARRAY_NODES.items():
         for index in range(len(nodes)):
             lines += [f"{group}{index}_lo = {low[group] if index == 1 else 0.5}",
                       f"{group}{index}_hi = {high[group] if index == 0 else 0.6}",
-                      f"{group}{index}_plo = {preset[0] if group == 'plate' and index == 7 else 0.1}",
-                      f"{group}{index}_phi = {preset[1] if group == 'mid' and index == 0 else 0.9}"]
+                      f"{group}{index}_plo = {preset_low[group] if index == len(nodes) - 1 else 0.4}",
+                      f"{group}{index}_phi = {preset_high[group] if index == 0 else 0.7}"]
     lines.append(f"vref_drop = {vref_drop}")
     return "\n".join(lines) + "\n"
 
@@ -78,13 +79,17 @@ def array_log(low, high, preset, vref_drop):
 def test_extremes_keep_each_group_apart_in_either_order():
     extremes = converter.Extremes()
     extremes.update(array_log({"top": 0.1, "mid": -0.05, "plate": -0.3}, {"top": 1.1, "mid": 1.25, "plate": 1.5},
-                              (-0.8, 1.4), 2e-4))
+                              {"top": 0.02, "mid": -0.01, "plate": -0.06}, {"top": 1.3, "mid": 1.22, "plate": 1.24},
+                              2e-4))
     extremes.update(array_log({"top": 0.2, "mid": -0.08, "plate": -0.2}, {"top": 1.0, "mid": 1.28, "plate": 1.4},
-                              (-0.9, 1.3), 1e-4))
+                              {"top": 0.03, "mid": -0.02, "plate": -0.05}, {"top": 1.2, "mid": 1.21, "plate": 1.27},
+                              1e-4))
     assert extremes.decide["top"] == [0.1, 1.1]
     assert extremes.decide["mid"] == [-0.08, 1.28]
     assert extremes.decide["plate"] == [-0.3, 1.5]
-    assert extremes.preset == [-0.9, 1.4]
+    assert extremes.preset["top"] == [0.02, 1.3]
+    assert extremes.preset["mid"] == [-0.02, 1.22]
+    assert extremes.preset["plate"] == [-0.06, 1.27]
     assert extremes.vref_error == 2e-4
     with pytest.raises(RuntimeError):
         extremes.update("top0_lo = 0.0\n")
@@ -98,7 +103,10 @@ def test_array_windows_cover_the_decisions_and_the_preset_return():
     assert f"(time ge {start:.3f}e-9)*(time lt {stop:.3f}e-9)" in decide
     assert decide.count("time ge") == 2
     preset = text.splitlines()[1]
-    assert f"(time ge {stop:.3f}e-9)*(time lt {stop + converter.CLOCK_NS:.3f}e-9)" in preset
+    last_decision = converter.frame_start_ns(0) + 15 * converter.CLOCK_NS
+    sample = converter.frame_start_ns(1) + 5 * converter.CLOCK_NS
+    assert f"(time ge {last_decision:.3f}e-9)*(time lt {sample:.3f}e-9)" in preset
+    assert preset.count("time ge") == 2
     strobe = text.splitlines()[2]
     assert strobe.count("time ge") == 20
     first_strobe = converter.frame_start_ns(0) + 5.5 * converter.CLOCK_NS
@@ -144,7 +152,7 @@ def fake_run(strobe_count):
         starts = [converter.frame_start_ns(k) * 1e-9 + 15 * converter.CLOCK_NS * 1e-9 for k in range(strobe_count)]
         write_table(folder / "codes.txt", starts, [100 + k for k in range(strobe_count)])
         return folder, array_log({"top": 0.1, "mid": 0.0, "plate": 0.0}, {"top": 1.0, "mid": 1.2, "plate": 1.2},
-                                 (0.0, 1.2), 0.0)
+                                 {"top": 0.1, "mid": 0.0, "plate": 0.0}, {"top": 1.0, "mid": 1.2, "plate": 1.2}, 0.0)
     return run
 
 
@@ -193,3 +201,18 @@ def test_attenuation_of_a_broken_array_or_a_wrong_sign_fails(tmp_path, monkeypat
     monkeypatch.setattr(converter.Runner, "run", fake_attenuation(0.0, 1.19))
     with pytest.raises(RuntimeError):
         runner.attenuation()
+
+
+def test_span_extremes_take_each_group_over_its_nodes():
+    text = converter.span_measures("sleep", 1000.0, 2500.0)
+    assert text.splitlines()[0] == "let sleep = (time ge 1000.000e-9)*(time lt 2500.000e-9)"
+    lines = []
+    for group, nodes in converter.ARRAY_NODES.items():
+        for index in range(len(nodes)):
+            low = {"top": 0.3, "mid": -0.04, "plate": -0.07}[group] if index == len(nodes) - 1 else 0.2
+            high = {"top": 1.1, "mid": 1.23, "plate": 1.26}[group] if index == 0 else 0.9
+            lines += [f"sleep_{group}{index}_lo = {low}", f"sleep_{group}{index}_hi = {high}"]
+    extremes = converter.span_extremes("\n".join(lines), "sleep")
+    assert extremes == {"top": (0.2, 1.1), "mid": (-0.04, 1.23), "plate": (-0.07, 1.26)}
+    with pytest.raises(RuntimeError):
+        converter.span_extremes("\n".join(lines[:-1]), "sleep")
