@@ -39,7 +39,8 @@ cln ln 0 5f
 
 * Hold a copy of the latch in its integration phase. With clk_cmp high and its integrating nodes
 * held at 0.1 to 0.4 V by noiseless resistors, the input pair conducts in saturation while the
-* cross-coupled pair is still off, as in the first part of a decision.
+* cross-coupled pair is still off, as in the first part of a decision. Its inputs and those of the
+* clocked copy below are moved to the preamp's output common mode once the operating point is known.
 vclkh clkh 0 {vdd}
 vlp lip 0 dc 0.5 ac 1
 vln lin 0 0.5
@@ -67,6 +68,19 @@ echo "noise figures are estimates from .noise on the schematic"
 op
 let tkelvin = 273.15 + 27 + (1/(1e3*abs(i(vtherm))) - 1)/1e-3
 set tk = "$&tkelvin"
+
+* Feed both latch copies at the preamp's output common mode at this corner
+let latch_cm = (v(outp) + v(outn))/2
+let latch_cm_mv = 1e3*latch_cm
+echo "latch_cm_mv = $&latch_cm_mv"
+alter vlp dc = $&latch_cm
+alter vln dc = $&latch_cm
+alter vcm dc = $&latch_cm
+
+* Check the held copy's integrating nodes at the new input level
+op
+let latch_hold_mv = 1e3*(v(xlatch.dia) + v(xlatch.dib))/2
+echo "latch_hold_mv = $&latch_hold_mv"
 
 * top-node capacitance from its charging current
 ac lin 1 1meg 1meg
