@@ -48,7 +48,7 @@ vfsttrkb fsttrkb0 0 pulse({vdd} 0 125n 100p 100p 625n 2u)
 rfsttrkb fsttrkb0 fsttrkb 1k
 xfstload fstout fsttrk fsttrkb avdd vref dacload
 .ic v(fstout)=0 v(xfst.top)=0 v(xfst.bottom)=0 v(xfst.gate)=0 v(xfst.pgate)=0 v(xfst.mid)=0 v(xfst.bulk)=0
-+ v(xfst.kick)=0 v(xfst.bottomlow)=0 v(xfst.dischargetail)=0 v(xfst.vtx)=0 v(xfst.snapx)=0
++ v(xfst.bottomlow)=0 v(xfst.dischargetail)=0 v(xfst.vtx)=0 v(xfst.snapx)=0
 
 * Hold for 10 us after one track pulse
 vpdsup avdd pdsup 0
@@ -86,8 +86,8 @@ xcj avdd 0 cjtrk cjin cjout bootstrap
 set num_threads=1
 option reltol=1e-5
 save v(avdd) v(cyctrk) v(cycin) v(cycout)
-+ v(xcyc.bottom) v(xcyc.bottomlow) v(xcyc.bulk) v(xcyc.dischargetail) v(xcyc.gate) v(xcyc.gatelow) v(xcyc.kick)
-+ v(xcyc.mid) v(xcyc.notready) v(xcyc.pgate) v(xcyc.ready) v(xcyc.snapx) v(xcyc.top) v(xcyc.trackb) v(xcyc.trackd)
++ v(xcyc.bottom) v(xcyc.bottomlow) v(xcyc.bulk) v(xcyc.dischargetail) v(xcyc.gate) v(xcyc.gatelow)
++ v(xcyc.mid) v(xcyc.notready) v(xcyc.pgate) v(xcyc.snapx) v(xcyc.top) v(xcyc.trackb) v(xcyc.trackd)
 + v(xcyc.trackslow) v(xcyc.vtx)
 + v(setout) v(fstout) v(drout) v(xfst.top) v(xfst.bottom) i(vpdsup) i(vcjam) v(cjout) i(vrepd) v(repg)
 
@@ -192,11 +192,9 @@ let n_bulk = v(xcyc.bulk)
 let n_dischargetail = v(xcyc.dischargetail)
 let n_gate = v(xcyc.gate)
 let n_gatelow = v(xcyc.gatelow)
-let n_kick = v(xcyc.kick)
 let n_mid = v(xcyc.mid)
 let n_notready = v(xcyc.notready)
 let n_pgate = v(xcyc.pgate)
-let n_ready = v(xcyc.ready)
 let n_snapx = v(xcyc.snapx)
 let n_top = v(xcyc.top)
 let n_trackb = v(xcyc.trackb)
@@ -204,23 +202,21 @@ let n_trackd = v(xcyc.trackd)
 let n_trackslow = v(xcyc.trackslow)
 let n_vtx = v(xcyc.vtx)
 set dev = ( trackres trackcap invp invn trackbcap trackdp trackdn trackdcap main cboost charge bottom0
-+ bottomwait bottomtrack bottomkeep topgate bottomin pgateup pgatewait pgatekick kickready kickhold pgatehold
-+ bulkin bulk0 bulkcap cascode discharge dischargetail midup midcap vinten vintail snap snapen lowp lown waitp
-+ waitn waitcap readyp readyn readycap )
++ bottomwait bottomtrack bottomkeep topgate bottomin pgateup pgatewait pgatehold bulkin bulk0 bulkcap cascode
++ discharge dischargetail midup midcap vinten vintail snap snapen lowp lown waitp waitn waitcap )
 set dn = ( n_track n_trackslow n_trackb n_trackb n_trackb n_trackd n_trackd n_trackd n_vout n_top n_top
-+ n_bottom n_bottom n_bottomlow n_bottomlow n_gate n_bottom n_pgate n_pgate n_kick n_pgate n_kick n_pgate
-+ n_bulk n_bulk n_bulk n_gate n_mid n_dischargetail n_mid n_mid n_vtx n_vss n_mid n_snapx n_gatelow n_gatelow
-+ n_notready n_notready n_notready n_ready n_ready n_ready )
++ n_bottom n_bottom n_bottomlow n_bottomlow n_gate n_bottom n_pgate n_pgate n_pgate n_bulk n_bulk n_bulk
++ n_gate n_mid n_dischargetail n_mid n_mid n_vtx n_vss n_mid n_snapx n_gatelow n_gatelow n_notready n_notready
++ n_notready )
 set gn = ( n_trackslow n_vss n_trackslow n_trackslow n_vss n_trackb n_trackb n_vss n_gate n_bottom n_gate
-+ n_gatelow n_notready n_trackslow n_trackb n_pgate n_gate n_trackd n_mid n_trackd n_ready n_gatelow n_gate
-+ n_gate n_gatelow n_vss n_avdd n_trackb n_avdd n_trackb n_vss n_trackd n_bottom n_gatelow n_trackb n_mid
-+ n_mid n_mid n_mid n_vss n_notready n_notready n_vss )
++ n_gatelow n_notready n_trackslow n_trackb n_pgate n_gate n_trackd n_mid n_gate n_gate n_gatelow n_vss n_avdd
++ n_trackb n_avdd n_trackb n_vss n_trackd n_bottom n_gatelow n_trackb n_mid n_mid n_mid n_mid n_vss )
 set sn = ( n_vss n_vss n_avdd n_vss n_vss n_avdd n_vss n_vss n_vin n_bottom n_avdd n_vss n_bottomlow n_vss
-+ n_vss n_top n_vin n_avdd n_avdd n_bottom n_kick n_bottom n_bottom n_vin n_vss n_vss n_mid n_dischargetail
-+ n_vss n_avdd n_vss n_mid n_vtx n_snapx n_vss n_avdd n_vss n_avdd n_vss n_vss n_avdd n_vss n_vss )
++ n_vss n_top n_vin n_avdd n_avdd n_bottom n_vin n_vss n_vss n_mid n_dischargetail n_vss n_avdd n_vss n_mid
++ n_vtx n_snapx n_vss n_avdd n_vss n_avdd n_vss n_vss )
 set bn = ( n_vss n_vss n_avdd n_vss n_vss n_avdd n_vss n_vss n_bulk n_bottom n_top n_vss n_vss n_vss n_vss
-+ n_top n_bulk n_avdd n_avdd n_vss n_vss n_vss n_bulk n_bulk n_vss n_vss n_mid n_vss n_vss n_avdd n_vss n_avdd
-+ n_avdd n_vss n_vss n_avdd n_vss n_avdd n_vss n_vss n_avdd n_vss n_vss )
++ n_top n_bulk n_avdd n_avdd n_bulk n_bulk n_vss n_vss n_mid n_vss n_vss n_avdd n_vss n_avdd n_avdd n_vss
++ n_vss n_avdd n_vss n_avdd n_vss n_vss )
 * Pair the terminals, with two-terminal parts in the d and g columns
 set first = ( d d g g d s )
 set second = ( g s s b b b )

@@ -16,9 +16,14 @@ xtrackcap trackslow vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF
 xinvp trackb trackslow avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xinvn trackb trackslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xtrackbcap trackb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows trackb
+* The rising trackb passes through a window where both devices of trackd are nearly
+* off, and their gate-drain capacitance then lifts trackd above avdd (17 mV with the
+* regular nfet and 20 fF at ss_1v62_m40C_rclow). The LVT nfet closes that window
+* early and 76 fF dilutes what is left. An LVT pfet closes it from the other side but
+* leaks 0.74 uA in hold at ff_1v98_125C.
 xtrackdp trackd trackb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off in hold, l=0.35 for leakage
-xtrackdn trackd trackb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xtrackdcap trackd vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, slows trackd, whose edges kick pgate and bottom
+xtrackdn trackd trackb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w=1 keeps the fall of trackd on 76 fF as fast as before
+xtrackdcap trackd vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF, slows trackd, whose edges kick pgate and bottom
 
 * Main switch
 * The bulk follows vin in track, so Ron has no body effect and the gate sees avdd
@@ -42,23 +47,27 @@ xbottomtrack bottomlow trackslow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 a
 xbottomkeep bottomlow trackb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, on only in hold
 
 * Boost in track
-xtopgate gate pgate top top sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.35 for hold leakage at avdd
+xtopgate gate pgate top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow, see the kick below
 xbottomin bottom gate vin bulk sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom follows vin within 1 ns
-xpgateup pgate trackd avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, wins over xpgatehold at the end of track
+xpgateup pgate trackd avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.35 slows pgate, see the kick below; still wins over xpgatehold
 xpgatewait pgate mid avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds pgate at avdd until mid rises
 
 * Kick after the gate pre-charge
 * mid pre-charges the gate through xcascode before top is connected. Connecting top
-* first shares the boost charge with mid and loses 0.18 V at ss_1v62_m40C. The kick
-* waits for ready, the inverse of notready: kicked on mid itself, it came while the
-* gate was still at 0.95 V, and the 0.16 V drop of top when the gate joined it
-* pushed bottom 30 mV below vss through the boost capacitor.
-* xkickhold ties the kick node to bottom in hold, where it floated and was kicked
-* above avdd by the rising trackd.
-xpgatekick kick trackd bottom vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
-xkickready pgate ready kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little Cgd from the rising pgate onto ready
-xkickhold kick gatelow bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, on only in hold
-xpgatehold pgate gate bottom bulk sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, only holds pgate at vin in track
+* first shares the boost charge with mid and loses 0.18 V at ss_1v62_m40C. xpgatehold
+* kicks pgate down onto bottom once the pre-charged gate turns it on and xpgatewait
+* has let go. A series kick path gated by trackd and ready never came first at any
+* corner, and the rising bottom under its trackd-gated device lifted trackd 15 mV
+* above avdd, so it was taken out.
+* When the gate joins top, top drops and pushes bottom below vss through the boost
+* capacitor. The long xtopgate spreads that drop over a few ns and keeps bottom within
+* 5 mV of vss, where a 1 um xtopgate let it reach 13 mV.
+* At the end of track pgate swings from vin to avdd, and the channels of xpgatehold
+* and xtopgate couple that swing into the gate. At 0 V in, where the pre-charge leaves
+* the gate at 0.97 avdd, a 0.3 ns swing and the 2 um xpgatehold lifted the gate to
+* 1.994 V at ff_1v98_125C. The 1 um xpgatehold halves its area, and the longer xpgateup
+* gives the slow xtopgate time to share the rest with top before it turns off.
+xpgatehold pgate gate bottom bulk sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, pulls pgate to vin in track
 
 * Bulk of the input devices
 xbulkin bulk gate vin bulk sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives only the p-well
@@ -73,7 +82,7 @@ xcascode gate avdd mid mid sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.
 xdischarge mid trackb dischargetail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, little channel charge to kick mid
 xdischargetail dischargetail avdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and always on, limits the discharge current
 xmidup mid trackb avdd avdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ pre-charges mid and gate, slow enough to keep the kicks of mid small
-xmidcap mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, dilutes the boost that the cascode drain junction couples into mid
+xmidcap mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF, dilutes the boost that the cascode drain junction couples into mid
 
 * Gate discharge, input-referenced branch
 * A low input leaves the gate near the cascode's clamp, where the limited branch must
@@ -95,14 +104,10 @@ xlowp gatelow mid avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 xlown gatelow mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the minimum, holds gatelow against the kicks of the gates it drives
 
 * Pre-charge done detector
-* notready falls once mid is near avdd; ready, its inverse, then starts the kick, and
-* notready releases bottom when it has fallen further. A 2 um xwaitn coupled the fast
-* fall of mid into notready through its channel and pushed notready 0.1 to 0.18 V
+* notready falls once mid is near avdd and releases bottom. A 2 um xwaitn coupled the
+* fast fall of mid into notready through its channel and pushed notready 0.1 to 0.18 V
 * below vss; 1 um and the capacitor keep it small.
 xwaitp notready mid avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ LVT and strong against xwaitn, off only in track
-xwaitn notready mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, trips above xkickready
+xwaitn notready mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, trips with mid near avdd
 xwaitcap notready vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF
-xreadyp ready notready avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off in hold, l=0.35 for leakage
-xreadyn ready notready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xreadycap ready vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF, holds ready against the rising pgate at the end of track
 .ends bootstrap
