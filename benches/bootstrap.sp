@@ -258,10 +258,10 @@ echo "turnon_ns = $&turnon_ns"
 let boost_v = boost_final
 echo "boost_v = $&boost_v"
 
-* Measure the droop over the rest of the hold
+* Measure the drift over the rest of the hold, up or down
 meas tran held_early find v(drout) at=0.95u
 meas tran held_late find v(drout) at=2.25u
-let droop_mv = (held_early - held_late) * 1e3
+let droop_mv = abs(held_early - held_late) * 1e3
 echo "droop_mv = $&droop_mv"
 
 * Average the avdd current over the last 1 us of the hold
