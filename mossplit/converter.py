@@ -15,6 +15,7 @@ TRACK_RISE_NS = 100.0
 TRACK_FALL_NS = 400.0
 ATTENUATION_STEP_NS = 500.0
 ATTENUATION_SETTLE_NS = 100.0
+MAX_STEP_NS = 5.0
 COSIM_VVP = "build/rtl/sar_ctrl_cosim.vvp"
 CELLS_NETLIST = "build/rtl/sar_ctrl_cells.spice"
 
@@ -195,8 +196,10 @@ def dc_deck(header, netlist, root, inputs, common_mode=0.6):
     """A deck that converts one DC input a frame and writes the codes."""
     stop = frame_start_ns(len(inputs)) + 40.0
     body = clock_source() + pd_source([(0, 0)]) + inputs_block(inputs, common_mode)
+    # Cap the step at 5 ns rather than at the 1 ns print step, for the quiet half-cycles. The
+    # edges still set their own steps through the truncation error.
     control = f"""save {' '.join(CODE_OUTPUTS)} {array_saves()}
-tran 1n {stop:.1f}n
+tran 1n {stop:.1f}n 0 {MAX_STEP_NS:.0f}n
 {array_measures(len(inputs))}
 wrdata codes.txt {' '.join(CODE_OUTPUTS)}"""
     return deck("converter DC frames", header, netlist, root, body, control)
