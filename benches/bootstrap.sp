@@ -3,9 +3,10 @@ bootstrap switch bench
 vdd avdd 0 {vdd}
 vref vref 0 {vref}
 
-* Top node of one side without the switch, DAC at its P preset with wiring and preamp estimates
-.subckt dacload top track track_b avdd vref
-xdac vref 0 top mid 0 track track_b avdd 0 0 0 0 0 0 0 0 0 cdac
+* Top node of one side without the switch, DAC at its P preset with wiring and preamp estimates.
+* The mid gate follows the switch's track here, a block bench's stand-in for mid_reset.
+.subckt dacload top reset reset_b avdd vref
+xdac vref 0 top mid 0 reset reset_b avdd 0 0 0 0 0 0 0 0 0 cdac
 cwire top 0 8f
 cpreamp top 0 25f
 .ends dacload
