@@ -40,12 +40,16 @@ def main():
     print(f"model {env['corner']}: ramp of {len(inputs)} points", file=sys.stderr)
     ramp_codes, ramp_cpu = model.convert_dc(folder, parameters, inputs, seed)
     inl, dnl = ramp.endpoint_linearity(ramp.transitions(ramp_codes, start, step))
+    lost = ramp.unreached_codes(ramp_codes, inputs, -env["vref"], env["vref"])
+    print(f"model {env['corner']}: codes that no input inside +-{env['vref']} V reaches: "
+          f"{lost.tolist()}", file=sys.stderr)
 
     # report
     print(f"sndr_db = {sndr:.3f}")
     print(f"sfdr_db = {sfdr:.3f}")
     print(f"inl_lsb = {np.abs(inl).max():.4f}")
     print(f"dnl_lsb = {np.abs(dnl).max():.4f}")
+    print(f"lost_codes = {len(lost)}")
     print(f"offset_mv = {figures['offset'] * 1e3:.3f}")
     print(f"comparator_noise_uv = {figures['comparator_noise'] * 1e6:.1f}")
     print(f"ron_max_ohm = {max(max(values) for values in figures['ron'].values()):.1f}")

@@ -89,10 +89,11 @@ xmid_p mid reset_b mid_rst vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * bottom-plate drivers, inverting, from vref
 * The lvt PMOS keeps 0.6 V of overdrive from the 1.2 V vref at ss and -40 C, and a gate at dvdd turns it off.
-* Each driver's conductance follows its capacitance, and rise matches fall at ss_1v62_125C. Into 16
-* grounded units, 12 um of lvt PMOS settles to 0.1 LSB in 31.8 ns and 1.8 um of NMOS in 34.0 ns
-* (sizing/drivers.py), time constants of 3.7 to 4.0 ns against the 4.3 ns that the 30 ns before
-* the strobe allows. The plate's real load, its units in series with the rest of the array, is smaller.
+* Each driver's conductance follows its capacitance, and rise matches fall at ss_1v62_125C.
+* The b9 plate's real load is its 16 units in series with the rest of the top node, about 8 units,
+* on which 12 um of lvt PMOS and 1.8 um of NMOS give time constants near 2 ns (3.7 to 4.0 ns into
+* 16 grounded units in sizing/drivers.py), so the plate is within 0.1 LSB about 17 ns into the
+* 30 ns before the strobe.
 * The LSB half runs at three times its matched conductance. When b9 falls and b8 rises, every array
 * node first jumps by the conductance-weighted step, 8/124 of vref with these sizes against 8/93 at
 * twice, which would carry mid_n from its 1.2 V reset to about 1.30 V.

@@ -28,7 +28,7 @@ Supply sensitivity of the tail copy
    The tail copy moves 21 to 37 %/V with avdd, because the weak-inversion nfet_01v8 units have an Early voltage near 6 V at both L = 1 and L = 2. A cascode on the copy and the degenerated branch would remove it. The preamp's gain budget carries it for now.
 
 Comparator offset
-   The kit gives pfet_01v8_lvt a threshold matching constant of 10.9 mV·um, so the 6.4 um² pair that 25 fF of input charge allows has an offset sigma of about 6 mV. Ten samples at ss_1v62_m40C reach 12.75 mV, against the 5 mV row and the 7.5 to 12.6 mV by which the end transitions sit inside ±1.2 V. Three pairs were run: the lvt pair (6.2 mV sigma), a pfet_01v8 pair inside the charge budget (the tail drops out at ss_1v62_m40C, gain 0.40 and tail margin -55 mV), and an lvt pair of 17/1.5, four times the area (6.75 mV largest of ten samples, 3.1 mV sigma, but 28 to 93 fF of input charge). An nfet pair would have about 1.9 mV sigma by the kit's matching constant, but no tail headroom at a 0.6 V common mode. Offset storage on the preamp's output, or an over-range of the array of about 1.7 %, is needed, which changes the architecture. The offset bench now ramps 2 mV a cycle before its fine ramp of 0.17 mV, so that the model bench, which runs the same deck at every corner and sample, stays near 20 s of CPU; the same ten samples read 12.72 mV in the CI run of 2026-12-22.
+   The kit gives pfet_01v8_lvt a threshold matching constant of 10.9 mV·um, so the 6.4 um² pair that 25 fF of input charge allows has an offset sigma of about 6 mV. Ten samples at ss_1v62_m40C reach 12.72 mV, against the 5 mV row and the 7.5 to 12.6 mV by which the end transitions sit inside ±1.2 V. Three pairs were run: the lvt pair (6.2 mV sigma), a pfet_01v8 pair inside the charge budget (the tail drops out at ss_1v62_m40C, gain 0.40 and tail margin -55 mV), and an lvt pair of 17/1.5, four times the area (6.75 mV largest of ten samples, 3.1 mV sigma, but 28 to 93 fF of input charge). An nfet pair would have about 1.9 mV sigma by the kit's matching constant, but no tail headroom at a 0.6 V common mode. Offset storage on the preamp's output, or an over-range of the array of about 1.7 %, is needed, which changes the architecture. The offset bench now ramps 2 mV a cycle before its fine ramp of 0.17 mV, so that the model bench, which runs the same deck at every corner and sample, stays near 20 s of CPU.
 
 Latch decisions after a step
    At the default reltol the latch took a 5 mV input the wrong way for nine cycles after a step, which looked like 2.5 mV of hysteresis in the offset bench. The offset bench runs at reltol 1e-6, like the strongarm bench.
@@ -70,7 +70,10 @@ Opening instant against input
    With the 9.5 pF array the first cut opened 3.3 to 13.9 ns after track fell, later at low inputs, a bow of 0.65 to 3.3 ns over the four corners and the four crossings ("open" is the gate falling through vin plus the gate-source voltage at which a replica of the main switch conducts 0.1 mS). pgate was released on the slow filtered track, which held the gate on the boost capacitor for 2 to 4 ns at low inputs, and a low input leaves the gate near the cascode's clamp, so the current-limited branch had to pull mid down with it. A second inverter now releases pgate at once, a pfet gated by vin pulls mid quickly to vin + |Vtp| and no lower, and mid goes to vss once the gate is low. The bow is 0.15 to 0.48 ns and the switch opens 2.7 to 7.5 ns after track falls.
 
 Edge kicks
-   Several kicks were traced in the waveforms and mended: a long wait device coupled the fall of mid into notready, the bottomlow and kick nodes floated between their devices and were kicked 0.1 V past the rails (each now has a keeper), and the kick came while the gate was at 0.95 V, so top dropped and pulled bottom 30 mV below vss (the kick now waits for ready). The largest voltage across two terminals of any device fell from 15 to 29 mV above the supply (first cut on the same load) to 11 to 18 mV, which is still open. What remains is the overshoot of a CMOS inverter's output past its rail by the Miller coupling of its own input, before the opposite device conducts: a minimum inverter with 5 fF on its output, driven by the same filtered track edge, overshoots avdd by 4.7, 11.7, 5.6 and 3.6 mV at tt_1v80_27C, ss_1v62_m40C, ss_1v62_125C and ff_1v98_125C.
+   Several kicks were traced in the waveforms and mended: a long wait device coupled the fall of mid into notready, the bottomlow and kick nodes floated between their devices and were kicked 0.1 V past the rails (each now has a keeper), and the kick came while the gate was at 0.95 V, so top dropped and pulled bottom 30 mV below vss. The largest voltage across two terminals of any device fell from 15 to 29 mV above the supply (first cut on the same load) to 11 to 18 mV. That remainder was first put down to the Miller overshoot of the switch's own inverters, which was the wrong cause.
+
+Overstress traced to the boost and to held logic nodes
+   The waveforms of the bootstrap bench showed the worst node at tt_1v80_27C to be trackd, 15.4 mV over avdd at 1.2 V in and under 1 mV at 0 V in, 6 ns after trackd reached its rail. It was charge coupled from the rising bottom plate through the kick device that trackd drove. At ff_1v98_125C the main switch's gate sat at 0.97 avdd above a 0 V input, not the 0.87 avdd of the cascode note above, because the pre-charge through xcascode lifts the gate to nearly avdd before top is joined, and the 0.3 ns release of pgate coupled a further 80 to 94 mV into it through xpgatehold and xtopgate. Three attempts acted on these causes (doc/attempts, attempts 4 to 6): a shorter xpgatehold, a narrow and then long xtopgate and a long xpgateup slow that coupling; the series kick path, which never led the kick at any corner, was taken out; and trackd got an LVT nfet and 76 fF. The main gate now stays 42 to 46 mV inside the supply. A regular-Vt cascode lowered the boost at 0 V in by 31 mV but put 21.6 mV over the supply on its own drain at ss_1v62_m40C, and a smaller boost capacitor was not tried because Ron at 1.2 V in is 240 ohm at ss_1v62_125C against 300 ohm. What is left, 4.4 to 9.7 mV over the supply at the eight corners, is a logic node (pgate, gatelow, dischargetail, notready) held at a rail through one transistor while an adjacent gate edge couples charge past it. Each remedy moved the worst case to the next node, and the two stress rows stay open.
 
 Leakage of the new pfets
    The pfets that sit off in hold with avdd across them are 0.35 um long. At 0.15 um the two put 31 nA on the switch's power-down current at ff_1v98_125C, against 0.6 nA now.
@@ -93,6 +96,24 @@ Gain error has the other sign
 Mid nodes beyond the rails
    The first cut read the mid nodes at -0.12 to 1.24 V during the decisions, against the -0.02 to 1.22 V expected in the design review (finding R1). The cause was the array's common jump: when two drivers switch, the floating top node, the mid node and every plate first move together by the conductance-weighted step of all plates, and in the first cut the b8 fall was 2.5 times as strong as the b9 rise. The drivers are now sized by conductance with the LSB half at three times its matched conductance, and the dc bench at ss_1v62_125C reads top at -0.004 to 1.296 V and mid at -0.025 to 1.235 V over every decision (schematic, 2026-12-22).
 
+Return to preset past the rails
+   The first converter returned all ten drivers of each side to the preset at the edge that ended cycle 14, with the top and mid nodes floating. Near mid-scale every bit flips, and the conductance-weighted step of all plates, (16 - 15 - 93)/124 of vref, carried every array node about 0.9 V down on one side and up on the other: CI read the plates at -0.78 to -0.83 V and up to 1.96 to 1.98 V at every corner, on the extracted array, on every frame near code 512. Holding the top node alone does not help enough, because the LSB half's return still moves every node by about 0.5 V through the bridge, and a mid gate strong enough to hold mid adds most of a unit on mid. The return now runs in five steps, one a clock cycle from cycle 15 to cycle 3: b4, then b3, then b2 and b9, then b1, b0 and b8, then b7, b6 and b5. A weak pre-track transmission gate (about 10 kohm) closes in cycle 15 and holds each top node to the input through the return, before the bootstrapped switch closes, whose few-ns pull on the 9.5 pF array would drag the plates by a third of the step. The mid gate stays open until the LSB half is back, which by charge alone leaves mid within vref/32 of its rail, and closes for cycles 3 and 4. The three drivers that carry most conductance in their half (b9, b4 and b3) take their gates through a slew cell, a poly resistor of about 0.4 to 0.7 Mohm bypassed by a transmission gate outside the return, which stretches their plate edges to 10 to 20 ns while preset is high. In CI's run of @CIRUN@ the dc bench read the plates at @PRESET_PLATE@ V, the top nodes at @PRESET_TOP@ V and the mid nodes at @PRESET_MID@ V over the return and the track of every frame at the four corners.
+
+Slew bypass too slow on the rise
+   The first slew cell had an nfet and a pfet of equal width in its bypass. The gate of its driver then rose more slowly than it fell, which delayed the nfet of a falling plate against the pfet of the rising plate beside it, and at ss_1v62_m40C the held plates went 0.15 to 0.2 V further past vref at each decision. A pfet six times the nfet's width gives equal edges, and the decision extremes are those of the converter before the change.
+
+Input stepped while the top node is held
+   The pre-track switch holds the top node at the input from cycle 15, so a bench input that stepped at the frame boundary pulled the top node through the pre-track switch while the array was returning, an excursion that no real input of the bandwidth of the specification makes. The converter benches now step their input six cycles before each frame, in the middle of the previous frame's decisions, while both switches are open.
+
+Power-down in the middle of a frame
+   A power-down during the decisions first returned the preset in one step with the array floating, which put top_p and top_n near -0.35 V through the sleep. It now aborts the frame into the same return, which runs on the clock to its end and parks the DAC at the preset with the pre-track switches holding the top nodes to the input. The clock must therefore run for seven cycles after pd rises, not three. The wake bench raises pd in cycle 8 of a frame and prints the extremes from there to the first valid code after the release: -0.062 to 1.265 V on the plates, 0.284 to 0.907 V on the top nodes and -0.012 to 1.213 V on mid at the four crossings (``make crossings``, 2026-12-22).
+
+Reset during a conversion
+   An asynchronous reset still returns the DAC to the preset in one step, because the bit registers must be defined at once with no clock running. The pre-track and mid gates close with it, but by the plan's calculation that leaves the LSB half's step of about 0.5 V. No bench resets the converter in a frame on transistors. Until a clocked return after reset is built, the datasheet asks for pd to be raised at least seven cycles before reset, which parks the array first.
+
+Converter frames cost twice the CPU
+   The slew cells added three resistor-gated drivers a side whose slow edges the solver follows closely, and a 7-frame converter run went from about 75 to 110 to 125 s of CPU. Factoring with KLU and capping the time step at 5 ns rather than at the 1 ns print step in the dc bench took the dc bench at tt_1v80_27C to 806 s of CPU for 69 frames (``signoff sim``, 2026-12-22), against 1485 s in CI before either change. A profile of one frame shows about 70 % of the CPU in device evaluation, so the time step count and the matrix size set the rest.
+
 Codes that cross over near a transition
    At ss_1v62_m40C and ff_1v98_125C the transition search met probes 0.035 and 0.12 LSB apart whose codes came out in the wrong order, so the bench stopped. Each run converts several inputs in a row, and the previous frame leaves a memory of about 0.1 LSB. The search now takes an overlap of up to 1/4 LSB as its bracket, so the midpoint stays within 1/8 LSB, and the bench prints the widest overlap as ``dc.crossover_lsb``.
 
@@ -109,7 +130,7 @@ Top coupled to the bit lines
    The first extracted array coupled top straight to the bit lines, unevenly across the bits (6.0 fF to b9 but 1.8 fF to b6, and 0.43 fF to b4, whose charge then arrives at MSB weight), and the weights bench read its INL at 0.13 to 0.22 LSB and its DNL at 0.18 to 0.40 LSB. Magic counts met4 through the capm, so top's spine between two columns and a detour around a dummy coupled to the plates beside them, and the bridge's met3 plate, which is top, sat next to a b4 unit. Top's rows now run pad to pad and over the dummies to a riser outside the ring, so every MSB unit carries the same 0.384 fF, the bridge stands outside the ring facing only a dummy, and mid stays in the LSB rows without crossing a dummy. The extracted arrays now read 0.033 to 0.086 LSB INL and 0.034 to 0.119 LSB DNL over ten samples (schematic: 0.024 to 0.074 and 0.028 to 0.121), and the bridge node 0.087 to 0.114 units.
 
 Unit mismatch
-   The kit's MIM model draws each instance with a relative sigma of 4.7e-3 / sqrt(W L), W and L in um (0.47 %·um), not 2.8 %·um as first assumed. A mismatch sample of 200 separate 6 x 6 um instances gives 0.071 to 0.080 % over three seeds, and the weights bench, which estimates the unit spread from the bit weights of both 12 x 12 um arrays, reads 0.026 to 0.051 % over ten samples at tt_1v80_27C on the schematic and 0.041 to 0.074 % on the extracted arrays, whose remaining systematic error adds to the estimate, against the kit's 0.039 %. The extracted netlist keeps each of the 63 units and 37 dummies as its own instance. Every unit therefore draws its own mismatch, and the array's random INL is small. The 12 x 12 um unit was kept, because it holds the bridge-node parasitic to a small share of a unit.
+   The kit's MIM model draws each instance with a relative sigma of 4.7e-3 / sqrt(W L), W and L in um (0.47 %·um), not 2.8 %·um as first assumed. A mismatch sample of 200 separate 6 x 6 um instances gives 0.071 to 0.080 % over three seeds, and the weights bench, which estimates the unit spread from the bit weights of both 12 x 12 um arrays, reads 0.026 to 0.051 % over ten samples at tt_1v80_27C on the schematic and 0.041 to 0.074 % on the extracted arrays, whose remaining systematic error adds to the estimate, against the kit's 0.039 %. The extracted netlist keeps each of the 63 units and 38 dummies as its own instance. Every unit therefore draws its own mismatch, and the array's random INL is small. The 12 x 12 um unit was kept, because it holds the bridge-node parasitic to a small share of a unit.
 
 Measure names that read as errors
    The converter benches fail a run whose log contains the word error, so a measure named ``vref_error`` voided every frame run. The measure is now ``vref_drop``.

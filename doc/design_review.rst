@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (mossplit ADC architecture) was reviewed against the requirements before any block was designed, again from the architecture and the specification alone (the S findings), then on the first cut (the M findings) and on the revised plan (the P findings). Each row gives the failing case, the fix that was taken, and the bench or run that covers it now. Where a fix is not complete, the row says so, and its rows stand in ``signoff/pending``.
+The architecture (mossplit ADC architecture) was reviewed against the requirements before any block was designed, again from the architecture and the specification alone (the S findings), then on the first cut (the M findings), on the revised plan (the P findings), on the landed converter (the T findings) and on the plan for the return to preset and the offset calibration (the U findings). Each row gives the failing case, the fix that was taken, and the bench or run that covers it now. Where a fix is not complete, the row says so, and its rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The architecture (mossplit ADC architecture) was reviewed against the requiremen
    * - R2
      - high
      - A preamp gain of 8 needs a pair of 50 to 230 um, whose gate charge pushes the top node past its budget and pulls full scale inside the ±1.14 V test points.
-     - Gain 4 to 6 from a small lvt pair, 6 x 6 um units, and a 45 fF top-node budget.
+     - Gain 4 to 6 from a small lvt pair, and a 45 fF top-node budget. The plan's 6 x 6 um units became 12 x 12 um units (see M1).
      - ``preamp`` prints ``preamp.qin_ff`` (own row ``preamp_input_charge``, at most 25 fF). ``dc`` prints the gain error.
    * - R3
      - high
@@ -75,13 +75,13 @@ The architecture (mossplit ADC architecture) was reviewed against the requiremen
    * - M1
      - high
      - The unit's mismatch was taken as 2.8 %·um / sqrt(W L), 0.47 % for a 6 x 6 um unit, which would leave model_sndr passing at every sample of a corner only one time in three.
-     - Units and bridge of 12 x 12 um, each its own instance. A run of 200 separate 6 x 6 um instances in one mismatch sample here gives 0.071 to 0.080 %, the kit's 0.47 %·um / sqrt(W L), so the finding's figure is six times the kit's draw. The larger unit was kept.
+     - Units and bridge of 12 x 12 um, each its own instance. The 0.47 % came from the kit's older ngspice model set. The combined model set that the sign-off simulates draws 0.47 %·um / sqrt(W L), 0.078 % for 6 x 6 um, and a run of 200 separate 6 x 6 um instances here gives 0.071 to 0.080 %, so the plan's first figure was right for that set. The 12 x 12 um unit was kept: it meets the model rows, halves the array's kT/C and holds the bridge-node parasitic to a small share of a unit, at the cost of about 11 uW of DAC power and four times the area.
      - ``weights`` with 10 samples at tt_1v80_27C: own rows ``cdac_inl`` and ``cdac_dnl``, and ``weights.unit_sigma_pct`` against the kit's 0.039 % (design notes, Array).
    * - M2
      - high
      - When b8 falls while b9 rises, top_n dips to -0.31 V and the mid and plate nodes leave their rails.
      - Drivers sized by conductance with matched rise and fall, the LSB half at three times its matched conductance.
-     - ``dc`` prints the lowest and highest top, mid and plate voltages over the decisions of every frame at every corner, with own rows ``top_low``, ``top_high``, ``mid_low`` and ``mid_high``; the return to preset is printed apart (``dc.preset_min_v``, ``dc.preset_max_v``).
+     - ``dc`` prints the lowest and highest top, mid and plate voltages over the decisions of every frame at every corner, with own rows ``top_low``, ``top_high``, ``mid_low``, ``mid_high``, ``plate_low`` and ``plate_high``. The return to preset has its own rows (see T1).
    * - M3
      - medium
      - Block benches ran on stand-ins (an ideal bias current, a small load on the bias, a 100 ohm source into the latch), and no row held the latch's errors.
@@ -105,7 +105,7 @@ The architecture (mossplit ADC architecture) was reviewed against the requiremen
    * - M7
      - low
      - The bootstrap put 2.01 to 2.02 V across a device at 1.98 V supply.
-     - Kick and wait devices mended, with keepers on the nodes that floated. What remains is 11 to 18 mV above the supply, from the Miller overshoot of the switch's own inverters, so the fix is not complete.
+     - Kick and wait devices mended, with keepers on the nodes that floated, and three more attempts on the traced causes (see T3). What remains is 4.4 to 9.7 mV above the supply, so the fix is not complete.
      - Own rows ``bootstrap_stress`` and ``bootstrap_stress_margin`` at every corner, both unmet and in ``signoff/pending``, and the crossings run.
    * - P1
      - high
@@ -122,3 +122,53 @@ The architecture (mossplit ADC architecture) was reviewed against the requiremen
      - The end searches started at 0.982 of the ideal transitions, the first cut's gain error, so every corner of the larger array paid a widening round.
      - The dc bench first runs the core for a few hundred nanoseconds with the MSB plates switched, and centres its searches on that attenuation. Each run's CPU time is now its own process's.
      - ``dc.attenuation`` and ``dc.frames``, and ``doc/ci_time.rst``.
+   * - T1
+     - high
+     - The return to preset at the end of cycle 14 switched all ten drivers a side with the array floating. Near code 512 every bit flips and the plates went to -0.78 to -0.83 V and up to 1.96 to 1.98 V at every corner, with the drains of the b9 drivers forward-biased, on every frame near mid-scale. top_p and top_n sat near -0.35 V through power-down.
+     - The return runs in five steps from cycle 15 to cycle 3 with the top nodes held by pre-track switches, the mid gate closed only once the LSB half is back, and slow edges on the three drivers with the most conductance. A power-down in a frame aborts into the same return. An asynchronous reset still returns the preset in one step, and the datasheet asks for pd first (not complete, listed in ``signoff/pending``).
+     - ``dc`` prints the plate, top and mid extremes over the return and the track at every corner (own rows ``preset_plate_low`` and ``_high``, ``preset_top_low`` and ``_high``, ``preset_mid_low`` and ``_high``), and ``wake`` those from a pd in cycle 8 to the first valid code after the release (own rows ``sleep_plate_*``, ``sleep_top_*``, ``sleep_mid_*``). The ``logic`` bench checks the return groups and the pre-track and mid gates in every frame, and the park after each of its power-downs.
+   * - T2
+     - high
+     - The comparator offset's worst sample, 12.72 mV at ss_1v62_m40C, pushes the top end codes past +1.2 V, and about a quarter of parts lose at least one end code at that corner.
+     - A foreground offset calibration at every wake-up is planned and not built. The datasheet gives the codes lost and the usable range at each corner.
+     - ``model`` prints ``model.lost_codes``, the codes that no input inside ±1.2 V reaches, at every corner and sample. The raw offset row stays in ``signoff/pending``.
+   * - T3
+     - medium
+     - The overstress attempts named the wrong cause. The worst node at tt was trackd, charged from the boost through the gates that it drove, and at ff_1v98_125C the main switch's gate sat at 0.97 avdd above a 0 V input and was lifted 94 mV more when pgate was released.
+     - Attempts 4 to 6 on these causes (slower pgate, shorter xpgatehold, longer xtopgate, no series kick path, LVT trackd nfet). The main gate now stays 42 to 46 mV inside the supply. Logic nodes held through one transistor still go 4.4 to 9.7 mV past a rail, so the rows stay open.
+     - Own rows ``bootstrap_stress`` and ``bootstrap_stress_margin`` at every corner and the crossings, with the six attempts recorded.
+   * - T4
+     - medium
+     - ``model_agreement`` compares whole codes without mismatch, so a model offset or span 1 to 2 LSB wrong passes.
+     - Not built yet: end transitions, offset and gain error compared to 0.25 LSB, the predicted attenuation, and one mismatch sample.
+     - Planned as own rows in the dc bench.
+   * - T5
+     - medium
+     - The transistor sine is driven through 100 ohm and 20 fF but the model's switch deck from an ideal source, a sampling skew of about 0.67 LSB at the zero crossings.
+     - Not built yet: the switch deck takes the bench's source.
+     - Planned as a row of the extended run.
+   * - T6
+     - medium
+     - Block benches that could not fail: the latch trials alternated sign, the droop was signed, and the noise bench fed the latch at an ideal 0.5 V.
+     - The latch trials run + + - - + - at both common modes after a setting trial, the droop is a magnitude, and the noise bench feeds its latch copies at the preamp's own output common mode. The model's known-answer tests are not yet tightened.
+     - ``strongarm`` with ``tests/cases/strongarm_toggles.patch`` (9 errors) and ``strongarm_outputs_swapped.patch`` (13 errors), ``bootstrap`` with ``bootstrap_hold_leak_up.patch`` (droop 303 mV), ``noise`` with ``preamp_loads_doubled.patch``; each patch applied to a copy and run by ``signoff sim`` on 2026-12-22.
+   * - T7
+     - low
+     - DISCARD wraps in a 2-bit counter, a comment on reset and pd_a is wrong, the routed controller's leakage is understated, and the flow's electrical checks, its DRC and the routed netlist's function are not judged.
+     - Not built yet.
+     - Planned as rows of the flow bench and the logic bench.
+   * - T8
+     - low
+     - Plots named no run, about eight figures disagreed between files, the transfer curve was missing, the README gave no verdict, and the bootstrap rows were labelled schematic.
+     - Each figure corrected and named with its run, plots regenerated from the cited run with its commit in the title, a transfer curve added.
+     - The README, the datasheet and these notes.
+   * - T9
+     - low
+     - M1's sixfold figure came from the older model set.
+     - M1 corrected above.
+     - This table.
+   * - U1
+     - high
+     - With the top node held, the LSB half's return alone still moves every node by about 0.5 V, and a mid gate strong enough to hold mid fails the bridge row. The pd abort and a reset returned the preset in one step.
+     - The mid gate stays minimum and closes after the LSB half is back, and each step of the return moves the array by well under 0.1 V, through groups and slowed edges. The pd abort uses the same return, the reset does not (see T1).
+     - The same rows as T1, and the ``logic`` bench.

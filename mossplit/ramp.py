@@ -36,3 +36,18 @@ def endpoint_linearity(levels):
     inl = (levels - levels[0]) / width - np.arange(CODES - 1)
     dnl = np.diff(levels) / width - 1.0
     return inl, dnl
+
+
+def unreached_codes(codes, inputs, low, high):
+    """Codes that no ramp input from low to high reaches."""
+    record, inputs = np.asarray(codes), np.asarray(inputs, dtype=float)
+    if record.shape != inputs.shape or record.ndim != 1:
+        raise ValueError(f"codes and inputs differ in shape: {record.shape} and {inputs.shape}")
+    if not low < high:
+        raise ValueError(f"the range {low} to {high} is empty")
+    if inputs[0] > low or inputs[-1] < high:
+        raise ValueError(f"the ramp spans {inputs[0]} to {inputs[-1]}, not {low} to {high}")
+    if not np.issubdtype(record.dtype, np.integer) or record.min() < 0 or record.max() >= CODES:
+        raise ValueError("the ramp holds a code outside 0 to 1023")
+    inside = (inputs >= low) & (inputs <= high)
+    return np.flatnonzero(np.bincount(record[inside], minlength=CODES) == 0)

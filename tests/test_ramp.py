@@ -84,3 +84,27 @@ def test_a_garbled_ramp_fails(damage):
     print(f"garbled ramp: {damage}")
     with pytest.raises(ValueError):
         ramp.transitions(codes, inputs[0], step)
+
+
+def test_unreached_codes_counts_the_ends_that_fall_outside_the_range():
+    # a gain of 0.3 % and an offset of -1.25 LSB, read over 0.5 to 1023.5
+    levels = ideal_levels() * 1.003 - 1.25
+    codes, inputs = ramp_codes(levels)
+    lost = ramp.unreached_codes(codes, inputs, 0.5, 1023.5)
+    print(f"unreached: {lost.tolist()}")
+    assert lost.tolist() == [0, 1022, 1023]
+
+
+def test_unreached_codes_sees_a_missing_code_inside():
+    levels = ideal_levels()
+    levels[500] = levels[499]
+    codes, inputs = ramp_codes(levels)
+    assert ramp.unreached_codes(codes, inputs, START, 1031.0).tolist() == [500]
+
+
+def test_unreached_codes_refuses_a_ramp_short_of_the_range():
+    codes, inputs = ramp_codes(ideal_levels())
+    with pytest.raises(ValueError):
+        ramp.unreached_codes(codes, inputs, START - 1.0, 1023.5)
+    with pytest.raises(ValueError):
+        ramp.unreached_codes(codes[:-1], inputs, 0.0, 1023.5)
