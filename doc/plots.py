@@ -18,6 +18,12 @@ from mossplit import frames, linearity, model, ramp, spectrum  # noqa: E402
 CORNERS = ["tt_1v80_27C", "ss_1v62_m40C", "ss_1v62_125C", "ff_1v98_125C"]
 OUT = ROOT / "doc"
 STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 100, "font.size": 9}
+RUN = ""
+
+
+def titled(text):
+    """A plot's title with the run that made it on a second line."""
+    return f"{text}\n{RUN}"
 
 
 def linearity_plot(spec, corner):
@@ -51,9 +57,41 @@ def linearity_plot(spec, corner):
     bottom.set_ylabel("DNL (LSB)")
     bottom.set_xlabel("code")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"Linearity at {corner}: model (block runs, extracted array) and transistors")
+    figure.suptitle(titled(f"Linearity at {corner}: model (block runs, extracted array) and transistors"))
     figure.tight_layout()
     figure.savefig(OUT / "linearity.png")
+    plt.close(figure)
+
+
+def transfer_plot(spec, corner):
+    """Model transfer over the whole range at a corner, with the transistors' codes and a close
+    look at each end against the +-1.2 V input range."""
+    run = spec / "model" / corner
+    inputs = np.loadtxt(run / "inputs.txt")
+    codes = np.loadtxt(run / "codes.txt", dtype=int)
+    table = np.loadtxt(spec / "dc" / corner / "dc_points.txt", ndmin=2)
+
+    figure = plt.figure(figsize=(6.4, 4.8))
+    whole = figure.add_subplot(2, 1, 1)
+    whole.plot(inputs, codes, lw=0.8, label="model, ramp of 1/32 LSB steps")
+    whole.plot(table[:, 0], table[:, 1], "o", ms=3, mfc="none", label="transistors, dc bench inputs")
+    whole.set_xlabel("differential input (V)")
+    whole.set_ylabel("code")
+    whole.legend(loc="upper left", fontsize=7)
+    whole.grid(alpha=0.3)
+    for index, (low, high) in enumerate(((-1.215, -1.185), (1.185, 1.215))):
+        end = figure.add_subplot(2, 2, 3 + index)
+        shown = (inputs >= low) & (inputs <= high)
+        end.step(inputs[shown] * 1e3, codes[shown], where="post", lw=0.8)
+        near = (table[:, 0] >= low) & (table[:, 0] <= high)
+        end.plot(table[near, 0] * 1e3, table[near, 1], "o", ms=3, mfc="none")
+        end.axvline(np.sign(low) * 1200.0, color="k", lw=0.8, ls="--")
+        end.set_xlabel("input (mV); dashed at the range's end")
+        end.set_ylabel("code")
+        end.grid(alpha=0.3)
+    figure.suptitle(titled(f"Transfer at {corner}: model (block runs, extracted array) and transistors"))
+    figure.tight_layout()
+    figure.savefig(OUT / "transfer.png")
     plt.close(figure)
 
 
@@ -84,7 +122,7 @@ def sndr_plot(spec):
     axes.set_ylim(56, 62)
     axes.legend(loc="lower right")
     axes.grid(alpha=0.3)
-    axes.set_title("Model SNDR at -1 dBFS, 248.9 kHz: ten mismatch samples a corner")
+    axes.set_title(titled("Model SNDR at -1 dBFS, 248.9 kHz: ten mismatch samples a corner"))
     figure.tight_layout()
     figure.savefig(OUT / "sndr.png")
     plt.close(figure)
@@ -105,7 +143,7 @@ def spectrum_plot(spec, worst):
     axes.set_ylabel("power (dBFS)")
     axes.set_ylim(-130, 5)
     axes.grid(alpha=0.3)
-    axes.set_title(f"Model output, {corner} sample {sample}: SNDR {sndr:.2f} dB, SFDR {sfdr:.1f} dB")
+    axes.set_title(titled(f"Model output, {corner} sample {sample}: SNDR {sndr:.2f} dB, SFDR {sfdr:.1f} dB"))
     figure.tight_layout()
     figure.savefig(OUT / "spectrum.png")
     plt.close(figure)
@@ -133,19 +171,23 @@ def wake_plot(spec, corner):
     axes[3].legend(loc="upper right", fontsize=7)
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle(f"Wake-up on transistors at {corner}, extracted array")
+    figure.suptitle(titled(f"Wake-up on transistors at {corner}, blocks from schematics, extracted array"))
     figure.tight_layout()
     figure.savefig(OUT / "wake.png")
     plt.close(figure)
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: plots.py RUN/spec (the spec folder of a signoff run of signoff/adc.toml)")
-    spec = Path(sys.argv[1])
+    global RUN
+    if len(sys.argv) != 3:
+        sys.exit("usage: plots.py RUN/spec NAME (the spec folder of a signoff run of signoff/adc.toml, "
+                 "and the run's name for the titles, with its commit)")
+    spec, RUN = Path(sys.argv[1]), sys.argv[2]
     plt.rcParams.update(STYLE)
     print("plots: linearity", file=sys.stderr)
     linearity_plot(spec, "tt_1v80_27C")
+    print("plots: transfer curve", file=sys.stderr)
+    transfer_plot(spec, "tt_1v80_27C")
     print("plots: SNDR over samples and corners", file=sys.stderr)
     worst = sndr_plot(spec)
     print(f"plots: spectrum of the worst sample, {worst[0]} sample {worst[1]}", file=sys.stderr)
