@@ -167,7 +167,7 @@ def wake_plot(spec, corner):
     axes[3].plot(time_us, table["xcore.top_p"], lw=0.8, label="top_p")
     axes[3].plot(time_us, table["xcore.top_n"], lw=0.8, label="top_n")
     axes[3].set_ylabel("top (V)")
-    axes[3].set_xlabel("time (us), pd released at 1 us")
+    axes[3].set_xlabel("time (us): pd released at 1 us, raised in a frame at 8.2 us, released again at 11 us")
     axes[3].legend(loc="upper right", fontsize=7)
     for axis in axes:
         axis.grid(alpha=0.3)
