@@ -75,6 +75,16 @@ build/gds/cdac.gds: layout/cdac.py
 	$(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) layout/cdac.py
 
+# datasheet picture of the array, titled with the commit it is drawn from
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout-picture
+layout-picture: build/gds/cdac.gds
+	@if [ -n "$$(git status --porcelain -- layout)" ]; then \
+	    echo "layout-picture: layout/ has uncommitted changes, commit them first"; exit 1; fi
+	$(KLAYOUT_PYTHON) layout/plot.py render
+	$(PYTHON) layout/plot.py annotate --commit $$(git rev-parse --short HEAD)
+
 test: model
 	$(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests

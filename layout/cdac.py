@@ -44,11 +44,45 @@ TAB = 0.6
 COLUMNS = 8
 ROWS = 8
 
+ARRAY_Y = 46.0
+
+# The bridge's met3 plate is top, so it stands outside the ring: beside a unit of the array it
+# would couple straight to that unit's bit line.
+BRIDGE_AT = (COLUMNS + 1, 3)
+
 NWELL, LI, MCON, MET1, VIA1 = (64, 20), (67, 20), (67, 44), (68, 20), (68, 44)
 MET2, VIA2, MET3, VIA3, MET4, CAPM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 top = gdstk.Cell("cdac")
+
+
+def x_of(column):
+    return (column + 1) * PITCH
+
+
+def y_of(row):
+    return ARRAY_Y + (row + 1) * PITCH
+
+
+def array_grid():
+    """Net of every array position: core rows 0-3 LSB, 4-7 MSB, a dummy ring around"""
+    grid = {}
+    for row in range(-1, ROWS + 1):
+        for column in range(-1, COLUMNS + 1):
+            grid[column, row] = "vss"
+    for half, offset in ((0, 0), (4, 5)):
+        for line, text in enumerate(HALF):
+            for column, mark in enumerate(text):
+                if mark != ".":
+                    grid[column, half + 3 - line] = f"b{offset + int(mark)}"
+    grid[BRIDGE_AT] = "bridge"
+    return grid
+
+
+def driver_column(bit):
+    """Column above a bit's driver group: d9 under the ring's left column, d0 under its right"""
+    return 8 - bit
 
 
 def snap(value):
@@ -203,24 +237,7 @@ def main():
     bridge_unit = mim_cell("mim_bridge", "top")
     dummy = dummy_cell()
 
-    # assign every array position: core rows 0-3 LSB, 4-7 MSB, a dummy ring around
-    grid = {}
-    for row in range(-1, ROWS + 1):
-        for column in range(-1, COLUMNS + 1):
-            grid[column, row] = "vss"
-    for half, offset in ((0, 0), (4, 5)):
-        for line, text in enumerate(HALF):
-            for column, mark in enumerate(text):
-                if mark != ".":
-                    grid[column, half + 3 - line] = f"b{offset + int(mark)}"
-    # The bridge's met3 plate is top, so it stands outside the ring: beside a unit of the array it
-    # would couple straight to that unit's bit line.
-    bridge_at = (COLUMNS + 1, 3)
-    grid[bridge_at] = "bridge"
-
-    x_of = lambda column: (column + 1) * PITCH
-    array_y = 46.0
-    y_of = lambda row: array_y + (row + 1) * PITCH
+    grid = array_grid()
 
     # place the units
     for (column, row), net in grid.items():
@@ -296,7 +313,7 @@ def main():
     box(MET4, mid_riser - 0.2, y_of(0) + CAP / 2 - 0.365, mid_riser + 0.2, y_of(3) + CAP / 2 + 0.365)
 
     # join the bridge to row 4 and row 3
-    bridge_x, bridge_y = x_of(bridge_at[0]), y_of(bridge_at[1])
+    bridge_x, bridge_y = x_of(BRIDGE_AT[0]), y_of(BRIDGE_AT[1])
     row4 = y_of(4) + CAP / 2
     tab_y = bridge_y + CAP + 0.35
     drop = x_of(COLUMNS) + CAP + gap
@@ -313,8 +330,8 @@ def main():
     # place the drivers in a row, one group under each column
     vss_y = 0.5
     parts = {}
-    for n, bit in enumerate(range(9, -1, -1)):
-        column = n - 1
+    for bit in range(9, -1, -1):
+        column = driver_column(bit)
         (pw, pl, copies), (nw, nl) = DRIVERS[bit]
         parts[bit] = (devices[device_name("plvt", pw, pl, copies)], devices[device_name("nfet", nw, nl)], column)
     n_height = max(c[1].bounding_box()[1][1] - c[1].bounding_box()[0][1] for c in parts.values())
