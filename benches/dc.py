@@ -11,8 +11,8 @@ from mossplit import converter, linearity, model  # noqa: E402
 
 TEST_CODES = 15
 POINT_RUNS = 3
-PROBES_PER_END = 8
-BRACKET_LSB = 10
+PROBES_PER_END = 4
+BRACKET_LSB = 3
 
 
 def main():
@@ -24,6 +24,7 @@ def main():
     # find both end transitions to 1/8 LSB, one search a process
     # The top-node parasitic attenuates the DAC but not the input, so the transitions sit inside
     # their ideal places by the corner's own attenuation, which a short run of the core gives.
+    # That places them within a quarter LSB, so two rounds of four probes in 3 LSB reach 1/8 LSB.
     scale = runner.attenuation()
     print(f"dc {env['corner']}: attenuation {scale:.5f}", file=sys.stderr)
     first, last = linearity.ideal_transitions(vref)

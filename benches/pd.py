@@ -27,7 +27,7 @@ def main():
             + converter.inputs_block([0.3], 0.6))
     window = f"from={stop - WINDOW_NS:.1f}n to={stop:.1f}n"
     control = f"""save i(vavdd) i(vref_src) i(vdvdd) i(vdvdd_logic) pd_a track preset mid_reset
-tran 1n {stop:.1f}n
+tran 1n {stop:.1f}n 0 {converter.MAX_STEP_NS:.0f}n
 meas tran i_avdd avg i(vavdd) {window}
 meas tran i_vref avg i(vref_src) {window}
 meas tran i_dvdd avg i(vdvdd) {window}

@@ -8,21 +8,23 @@ sys.path.insert(0, str(ROOT))
 
 from mossplit import converter, supplies  # noqa: E402
 
+WARM_UP_FRAMES = 1
 MEASURED_FRAMES = 2
-INPUTS_V = [0.3, -0.7]
+INPUTS_V = [-0.7, 0.3, -0.7]
 
 
 def main():
     env = converter.signoff_environment("power")
     runner = converter.Runner(env["dir"], env["header"], env["netlist"], ROOT, env["vdd"], env["vref"])
 
-    # the first two frames after reset, with the analog awake from the start
-    start = converter.frame_start_ns(0)
-    stop = converter.frame_start_ns(MEASURED_FRAMES)
+    # Measure two frames after a warm-up frame, with the analog awake from the start. The first
+    # frame after reset charges the array from its initial state, which is no frame of a burst.
+    start = converter.frame_start_ns(WARM_UP_FRAMES)
+    stop = converter.frame_start_ns(WARM_UP_FRAMES + MEASURED_FRAMES)
     body = converter.clock_source() + converter.pd_source([(0, 0)]) + converter.inputs_block(INPUTS_V, 0.6)
     window = f"from={start:.1f}n to={stop:.1f}n"
     control = f"""save i(vavdd) i(vref_src) i(vdvdd) i(vdvdd_logic) valid
-tran 1n {stop + 10:.1f}n
+tran 1n {stop + 10:.1f}n 0 {converter.MAX_STEP_NS:.0f}n
 meas tran i_avdd avg i(vavdd) {window}
 meas tran i_vref avg i(vref_src) {window}
 meas tran i_dvdd avg i(vdvdd) {window}

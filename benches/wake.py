@@ -67,7 +67,7 @@ def main():
     delivered = SECOND_RELEASE_NS + FIRST_VALID_NS
     nodes = [node for group in converter.ARRAY_NODES.values() for node in group]
     control = f"""save {' '.join(converter.CODE_OUTPUTS)} {' '.join(WAVES)} {' '.join(nodes)}
-tran 1n {stop:.1f}n
+tran 1n {stop:.1f}n 0 {converter.MAX_STEP_NS:.0f}n
 {converter.span_measures("sleep", ENTRY_NS, sampled)}
 {converter.span_measures("rewake", ENTRY_NS, delivered)}
 wrdata codes.txt {' '.join(converter.CODE_OUTPUTS)}

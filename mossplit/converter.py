@@ -134,9 +134,7 @@ def deck(title, header, netlist, root, body, control, logic="cosim", reltol="1e-
     """A converter deck around the core, with the controller as RTL, as cells, or (None) left to
     sources in the body."""
     controller = {"cosim": logic_block, "cells": cells_block}[logic](root) if logic else ""
-    # Factor with KLU, except under the kit-cell controller: there the power bench's vref
-    # average takes in the charge of the first sample after reset, which moves with the solver.
-    solver = "" if logic == "cells" else " klu"
+    solver = " klu"
     return f"""{title}
 .include {header}
 .include {netlist}
