@@ -1,62 +1,126 @@
 CI time
 =======
 
-CI installs what it needs, runs the unit tests, builds the controller, the tables and the DAC array, and then runs ``signoff run`` on signoff/adc.toml and signoff/cdac.toml. The converter benches dominate, because every frame of the whole converter on transistors is a transient of about 2 us with the controller in co-simulation.
+CI installs what it needs, runs the unit tests, builds the controller, the tables and the DAC array, and then runs ``signoff run`` on signoff/adc.toml and signoff/cdac.toml. The converter benches dominate, because every frame of the whole converter on transistors is a transient of about 2 us with the controller in co-simulation or as kit cells.
+
+Whole run
+---------
+
+The run of record is ``.ci/run`` on a clean clone of commit 467a74a with an empty HOME, on 2026-12-22, on an otherwise idle 8-core machine (``/usr/bin/time -v``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Started at
+     - Wall time
+   * - install and lock
+     - 0 s
+     - 1 s
+   * - tests (``make test``: the model's build and the unit tests)
+     - 1 s
+     - 20 s
+   * - build (``make all``: controller, synthesis, model, logic benches, tables, DAC array)
+     - 21 s
+     - 80 s
+   * - signoff/adc.toml: spec check
+     - 101 s
+     - 601 s
+   * - signoff/adc.toml: planted faults
+     - 702 s
+     - 33 s
+   * - signoff/cdac.toml
+     - 735 s
+     - 9 s
+   * - whole run
+     -
+     - 744 s (12.4 min)
+
+It used 4753 s of user and 106 s of system CPU, 4858 s or 81 CPU-minutes in all, where the run on commit 6b394cb the same day took 1467 s of wall time and 8905 s of CPU. On a 2-core machine the same work needs at least 41 minutes of wall time if both cores stay busy, and at most 81 if one core did all of it, inside CI's 120 minutes either way.
+
+In the spec check the dc bench sets the wall time: its four corners ran from the start to 476 s, and the model, flow and block benches that follow them ended at 600 s. The power bench ran beside them from 115 to 576 s.
 
 Cost of one run of each bench
 -----------------------------
 
-The table gives the CPU time of the longer benches in the CI run of 2026-12-22 on commit 0ace5b8, as each bench prints it (``cpu_s``). Each figure counts only the bench's own processes (ngspice, the compiled model, OpenROAD). signoff starts every bench at every corner at once, so the runs shared the 8 cores for most of the spec check, and each reads slower than it would alone.
+The table gives the CPU time of the converter's command benches in that run, as each bench prints it (``cpu_s``), counting only the bench's own processes (ngspice, the compiled model, OpenROAD). signoff starts the benches of every corner at once, so the runs shared the cores for most of the spec check, and each reads slower than it would alone: the dc bench at tt_1v80_27C took 561 s of CPU for its 53 frames alone on the same machine (``signoff sim``, 2026-12-22), and 660 s in CI.
+
+The run of record (commit 467a74a) beside the run on commit 6b394cb, before the changes below:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Work
      - tt_1v80_27C
      - ss_1v62_m40C
      - ss_1v62_125C
      - ff_1v98_125C
-   * - dc
-     - 69 converter frames (two search rounds of 9 frames an end, 15 test codes in three runs of 11), a 600 ns attenuation run, and the model's block runs and DC run
-     - 1485 s
-     - 1459 s
-     - 1439 s
-     - 1500 s
+     - Sum
+     - Sum on 6b394cb
+   * - dc (53 frames a corner; 69 on 6b394cb)
+     - 660
+     - 675
+     - 622
+     - 640
+     - 2597
+     - 4850
    * - wake
-     - 4 frames after release
-     - 84 s
-     - 87 s
-     - 83 s
-     - 84 s
+     - 81
+     - 82
+     - 76
+     - 77
+     - 317
+     - 705
    * - pd
-     - 11.5 us, controller as kit cells
      -
      -
      -
-     - 633 s
+     - 146
+     - 146
+     - 721
    * - power
-     - 2 frames, controller as kit cells
-     - 566 s
+     - 304
      -
      -
      -
-   * - model, ten samples
-     - front-end AC runs, one switch a side over ten samples, comparator offset and noise, then a 4096-point sine and a 33,280-point ramp in Verilator
-     - 204 s
-     - 211 s
-     - 211 s
-     - 202 s
+     - 304
+     - 645
+   * - model (the run without mismatch and ten samples)
+     - 179
+     - 203
+     - 168
+     - 156
+     - 705
+     - about 900
    * - flow
-     - the controller through the kit's OpenROAD flow, 215 cells
-     - 101 s
+     - 99
      -
      -
      -
+     - 99
+     - 130
 
-One model run takes 17 to 29 s of CPU. The logic bench and the reset test take under half a second each. The block benches and the weights and offset benches take under two minutes of CPU each, ten samples included.
+The printed figures add up to 4172 s of the run's 4858 s of CPU; the rest is the build, the unit tests, the block benches, the planted faults and the array's sign-off.
 
-CI wall time
-------------
+The logic bench and the reset test take under half a second each, and the block benches and the weights and offset benches under two minutes of CPU each, ten samples included.
 
-The whole of ``.ci/run`` took 1710 s (28.5 minutes) in that run, on an otherwise idle machine: 1 s for the lock check, 27 s for the tests (the model's Verilator build included), 118 s to build (the controller, the tables and the array), 1149 s in the spec check of the converter, 404 s for its three planted faults, and 10 s for the array's sign-off. The four dc runs set the length of the spec check. signoff runs a fault's row with two jobs at a time, so the model fault, which reruns model_sndr at four corners with ten samples, takes about 6 minutes of the fault check. A second clean-clone run that day, on commit 2e885cb and beside the locked limits, took 1576 s (26 minutes): 22 s for the tests, 105 s to build, 1094 s in the spec check, 345 s for the faults and 8 s for the array, with the same figure for every row. The CI run before the model, the controller benches and the flow were added took 1104 s.
+Work per frame
+--------------
+
+A profile of a 5-frame converter run (the codes bench at tt_1v80_27C, on the netlist before the slew cells) put about 70 % of ngspice's CPU in device evaluation, so the number of time steps and the cost of each solve set the rest. A change of solver and a cap on the step cut the time with the same codes and array extremes within 0.6 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU of the 5 frames
+   * - Sparse 1.3 solver, step capped at the 1 ns print step
+     - about 57 s
+   * - KLU
+     - about 47 s
+   * - KLU, step capped at 5 ns
+     - 40 to 44 s
+
+A cap of 10 ns changed one code, and trapezoidal integration moved the array extremes, so the decks keep gear and 5 ns. The kit-cell decks of the pd and power benches take the same options: the pd bench fell from 721 s to 164 s of CPU at ff_1v98_125C with the same currents (``signoff sim``, 2026-12-22). The power bench now measures two frames after a warm-up frame, since the first frame after reset charges the array from its initial state and its reference charge moved with the solver. The return to preset with its slow driver edges added about half to the CPU of a frame.
+
+The dc bench finds each end transition in two rounds of four probes in a 3 LSB bracket, where it used two rounds of eight in 10 LSB. The corner's own attenuation puts the transitions within a quarter LSB of the bracket's centre at every CI corner, and a bracket that misses is widened by a round. The longest chain of frames at a corner is then the attenuation run, two rounds of five frames and a point run of 11 frames.

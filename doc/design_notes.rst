@@ -67,7 +67,7 @@ Turn-on of 60 ns at ss and -40 C
    The precharged gate lifted the bottom plate before the top plate was connected, which starved the devices making the connection. The bottom plate is held low until a second detector with a higher threshold trips.
 
 Opening instant against input
-   With the 9.5 pF array the first cut opened 3.3 to 13.9 ns after track fell, later at low inputs, a bow of 0.65 to 3.3 ns over the four corners and the four crossings ("open" is the gate falling through vin plus the gate-source voltage at which a replica of the main switch conducts 0.1 mS). pgate was released on the slow filtered track, which held the gate on the boost capacitor for 2 to 4 ns at low inputs, and a low input leaves the gate near the cascode's clamp, so the current-limited branch had to pull mid down with it. A second inverter now releases pgate at once, a pfet gated by vin pulls mid quickly to vin + |Vtp| and no lower, and mid goes to vss once the gate is low. The bow is 0.15 to 0.48 ns and the switch opens 2.7 to 7.5 ns after track falls.
+   With the 9.5 pF array the first cut opened 3.3 to 13.9 ns after track fell, later at low inputs, a bow of 0.65 to 3.3 ns over the four corners and the four crossings ("open" is the gate falling through vin plus the gate-source voltage at which a replica of the main switch conducts 0.1 mS). pgate was released on the slow filtered track, which held the gate on the boost capacitor for 2 to 4 ns at low inputs, and a low input leaves the gate near the cascode's clamp, so the current-limited branch had to pull mid down with it. A second inverter now releases pgate at once, a pfet gated by vin pulls mid quickly to vin plus the magnitude of its threshold and no lower, and mid goes to vss once the gate is low. The bow is 0.15 to 0.48 ns and the switch opens 2.7 to 7.5 ns after track falls.
 
 Edge kicks
    Several kicks were traced in the waveforms and mended: a long wait device coupled the fall of mid into notready, the bottomlow and kick nodes floated between their devices and were kicked 0.1 V past the rails (each now has a keeper), and the kick came while the gate was at 0.95 V, so top dropped and pulled bottom 30 mV below vss. The largest voltage across two terminals of any device fell from 15 to 29 mV above the supply (first cut on the same load) to 11 to 18 mV. That remainder was first put down to the Miller overshoot of the switch's own inverters, which was the wrong cause.
@@ -97,7 +97,7 @@ Mid nodes beyond the rails
    The first cut read the mid nodes at -0.12 to 1.24 V during the decisions, against the -0.02 to 1.22 V expected in the design review (finding R1). The cause was the array's common jump: when two drivers switch, the floating top node, the mid node and every plate first move together by the conductance-weighted step of all plates, and in the first cut the b8 fall was 2.5 times as strong as the b9 rise. The drivers are now sized by conductance with the LSB half at three times its matched conductance, and the dc bench at ss_1v62_125C reads top at -0.004 to 1.296 V and mid at -0.025 to 1.235 V over every decision (schematic, 2026-12-22).
 
 Return to preset past the rails
-   The first converter returned all ten drivers of each side to the preset at the edge that ended cycle 14, with the top and mid nodes floating. Near mid-scale every bit flips, and the conductance-weighted step of all plates, (16 - 15 - 93)/124 of vref, carried every array node about 0.9 V down on one side and up on the other: CI read the plates at -0.78 to -0.83 V and up to 1.96 to 1.98 V at every corner, on the extracted array, on every frame near code 512. Holding the top node alone does not help enough, because the LSB half's return still moves every node by about 0.5 V through the bridge, and a mid gate strong enough to hold mid adds most of a unit on mid. The return now runs in five steps, one a clock cycle from cycle 15 to cycle 3: b4, then b3, then b2 and b9, then b1, b0 and b8, then b7, b6 and b5. A weak pre-track transmission gate (about 10 kohm) closes in cycle 15 and holds each top node to the input through the return, before the bootstrapped switch closes, whose few-ns pull on the 9.5 pF array would drag the plates by a third of the step. The mid gate stays open until the LSB half is back, which by charge alone leaves mid within vref/32 of its rail, and closes for cycles 3 and 4. The three drivers that carry most conductance in their half (b9, b4 and b3) take their gates through a slew cell, a poly resistor of about 0.4 to 0.7 Mohm bypassed by a transmission gate outside the return, which stretches their plate edges to 10 to 20 ns while preset is high. In CI's run of @CIRUN@ the dc bench read the plates at @PRESET_PLATE@ V, the top nodes at @PRESET_TOP@ V and the mid nodes at @PRESET_MID@ V over the return and the track of every frame at the four corners.
+   The first converter returned all ten drivers of each side to the preset at the edge that ended cycle 14, with the top and mid nodes floating. Near mid-scale every bit flips, and the conductance-weighted step of all plates, (16 - 15 - 93)/124 of vref, carried every array node about 0.9 V down on one side and up on the other: CI read the plates at -0.78 to -0.83 V and up to 1.96 to 1.98 V at every corner, on the extracted array, on every frame near code 512. Holding the top node alone does not help enough, because the LSB half's return still moves every node by about 0.5 V through the bridge, and a mid gate strong enough to hold mid adds most of a unit on mid. The return now runs in five steps, one a clock cycle from cycle 15 to cycle 3: b4, then b3, then b2 and b9, then b1, b0 and b8, then b7, b6 and b5. A weak pre-track transmission gate (about 10 kohm) closes in cycle 15 and holds each top node to the input through the return, before the bootstrapped switch closes, whose few-ns pull on the 9.5 pF array would drag the plates by a third of the step. The mid gate stays open until the LSB half is back, which by charge alone leaves mid within vref/32 of its rail, and closes for cycles 3 and 4. The three drivers that carry most conductance in their half (b9, b4 and b3) take their gates through a slew cell, a poly resistor of about 0.4 to 0.7 Mohm bypassed by a transmission gate outside the return, which stretches their plate edges to 10 to 20 ns while preset is high. In CI's run of CI run of 2026-12-22, commit 467a74a (signoff/adc.toml) the dc bench read the plates at -0.085 to 1.271 V, the top nodes at -0.069 to 1.272 V and the mid nodes at -0.017 to 1.213 V over the return and the track of every frame at the four corners.
 
 Slew bypass too slow on the rise
    The first slew cell had an nfet and a pfet of equal width in its bypass. The gate of its driver then rose more slowly than it fell, which delayed the nfet of a falling plate against the pfet of the rising plate beside it, and at ss_1v62_m40C the held plates went 0.15 to 0.2 V further past vref at each decision. A pfet six times the nfet's width gives equal edges, and the decision extremes are those of the converter before the change.
@@ -112,7 +112,7 @@ Reset during a conversion
    An asynchronous reset still returns the DAC to the preset in one step, because the bit registers must be defined at once with no clock running. The pre-track and mid gates close with it, but by the plan's calculation that leaves the LSB half's step of about 0.5 V. No bench resets the converter in a frame on transistors. Until a clocked return after reset is built, the datasheet asks for pd to be raised at least seven cycles before reset, which parks the array first.
 
 Converter frames cost twice the CPU
-   The slew cells added three resistor-gated drivers a side whose slow edges the solver follows closely, and a 7-frame converter run went from about 75 to 110 to 125 s of CPU. Factoring with KLU and capping the time step at 5 ns rather than at the 1 ns print step in the dc bench took the dc bench at tt_1v80_27C to 806 s of CPU for 69 frames (``signoff sim``, 2026-12-22), against 1485 s in CI before either change. A profile of one frame shows about 70 % of the CPU in device evaluation, so the time step count and the matrix size set the rest.
+   The slew cells added three resistor-gated drivers a side whose slow edges the solver follows closely, and a 7-frame converter run went from about 75 to 110 to 125 s of CPU. Factoring with KLU and capping the time step at 5 ns rather than at the 1 ns print step in the dc bench took the dc bench at tt_1v80_27C to 806 s of CPU for 69 frames (``signoff sim``, 2026-12-22), against 1485 s in CI before either change. A profile of one frame shows about 70 % of the CPU in device evaluation, so the time step count and the matrix size set the rest. The kit-cell decks of the pd and power benches now take the same solver and cap, the power bench measures after a warm-up frame, and the dc bench searches each end transition with four probes a round in a 3 LSB bracket around the place that the corner's attenuation predicts, 53 frames a corner in place of 69. CI on a clean clone then took 744 s of wall time and 81 CPU-minutes (commit 467a74a), against 1467 s and 148 CPU-minutes on commit 6b394cb the same day.
 
 Codes that cross over near a transition
    At ss_1v62_m40C and ff_1v98_125C the transition search met probes 0.035 and 0.12 LSB apart whose codes came out in the wrong order, so the bench stopped. Each run converts several inputs in a row, and the previous frame leaves a memory of about 0.1 LSB. The search now takes an overlap of up to 1/4 LSB as its bracket, so the midpoint stays within 1/8 LSB, and the bench prints the widest overlap as ``dc.crossover_lsb``.
