@@ -94,6 +94,7 @@ The comparator's offset shifts the whole transfer, and it is not calibrated. A p
      - Comparator offset over the samples (mV)
      - Samples that lose a code
      - Most codes lost in one sample
+     - Span that reaches every code in every sample (mV)
    * - tt_1v80_27C
      - -1190.6
      - +1190.9
@@ -101,6 +102,7 @@ The comparator's offset shifts the whole transfer, and it is not calibrated. A p
      - -6.3 to +12.6
      - 2 of 10
      - 2
+     - -1196.8 to +1203.5
    * - ss_1v62_m40C
      - -1192.0
      - +1192.3
@@ -108,6 +110,7 @@ The comparator's offset shifts the whole transfer, and it is not calibrated. A p
      - -6.3 to +12.7
      - 2 of 10
      - 2
+     - -1198.3 to +1204.8
    * - ss_1v62_125C
      - -1190.7
      - +1190.7
@@ -115,6 +118,7 @@ The comparator's offset shifts the whole transfer, and it is not calibrated. A p
      - -6.5 to +12.4
      - 2 of 10
      - 2
+     - -1197.1 to +1203.4
    * - ff_1v98_125C
      - -1187.0
      - +1187.3
@@ -122,8 +126,9 @@ The comparator's offset shifts the whole transfer, and it is not calibrated. A p
      - -6.0 to +12.6
      - 0 of 10
      - 0
+     - -1192.8 to +1200.1
 
-The offset bench's ten samples at ss_1v62_m40C have a standard deviation of 6.2 mV. With a normal offset of that sigma, about a fifth of parts lose at least one end code at ss_1v62_m40C, where the margin is smallest, as two of the ten samples do. The usable input range, over which every code is reached in every sample, is the table's range of transitions less the largest offset of the samples.
+The offset bench's ten samples at ss_1v62_m40C have a standard deviation of 6.2 mV. With a normal offset of that sigma and the margins of 8.0 and 7.7 mV, about 21 % of parts lose at least one end code at ss_1v62_m40C, where the margin is smallest; two of the ten samples do. The last column is the input span that every sample needs to reach both code 0 and code 1023: the lowest first transition and the highest last transition over the samples, from the model's ramp in the same run. The transitions are found from the number of ramp points in each code, and the ramp carries the model's noise, so a code can first appear a little before its transition. A positive offset moves the transfer up: at tt_1v80_27C and the two ss corners the samples with the largest positive offsets lose their top codes (1022 and 1023, or 1023 alone), while at ff_1v98_125C the highest last transition lies 0.1 mV past +1200 mV and every sample still reaches code 1023 inside ±1.2 V. Every sample reaches codes 0 to 1021 at every corner.
 
 Feed vref as a board does: a 1.2 V source of about 1 ohm with 100 nF at the package pin. The converter benches add 0.2 ohm and 1 nH of bond wire and package, and the reference error just before a strobe stays under 0.03 LSB. The macro has no on-chip reference decoupling.
 
