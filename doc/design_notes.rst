@@ -67,7 +67,7 @@ Turn-on of 60 ns at ss and -40 C
    The precharged gate lifted the bottom plate before the top plate was connected, which starved the devices making the connection. The bottom plate is held low until a second detector with a higher threshold trips.
 
 Opening instant against input
-   With the 9.5 pF array the first cut opened 3.3 to 13.9 ns after track fell, later at low inputs, a bow of 0.65 to 3.3 ns over the four corners and the four crossings ("open" is the gate falling through vin plus the gate-source voltage at which a replica of the main switch conducts 0.1 mS). pgate was released on the slow filtered track, which held the gate on the boost capacitor for 2 to 4 ns at low inputs, and a low input leaves the gate near the cascode's clamp, so the current-limited branch had to pull mid down with it. A second inverter now releases pgate at once, a pfet gated by vin pulls mid quickly to vin plus the magnitude of its threshold and no lower, and mid goes to vss once the gate is low. The bow is 0.15 to 0.48 ns and the switch opens 2.7 to 7.5 ns after track falls.
+   With the 9.5 pF array the first cut opened 3.3 to 13.9 ns after track fell, later at low inputs, a bow of 0.65 to 3.3 ns over the four corners and the four crossings ("open" is the gate falling through vin plus the gate-source voltage at which a replica of the main switch conducts 0.1 mS). pgate was released on the slow filtered track, which held the gate on the boost capacitor for 2 to 4 ns at low inputs, and a low input leaves the gate near the cascode's clamp, so the current-limited branch had to pull mid down with it. A second inverter now releases pgate at once, a pfet gated by vin pulls mid quickly to vin plus the magnitude of its threshold and no lower, and mid goes to vss once the gate is low. In the bench runs of this fix the bow was 0.15 to 0.48 ns and the switch opened 2.7 to 7.5 ns after track fell; the datasheet gives the figures of the current switch on the extracted array.
 
 Edge kicks
    Several kicks were traced in the waveforms and mended: a long wait device coupled the fall of mid into notready, the bottomlow and kick nodes floated between their devices and were kicked 0.1 V past the rails (each now has a keeper), and the kick came while the gate was at 0.95 V, so top dropped and pulled bottom 30 mV below vss. The largest voltage across two terminals of any device fell from 15 to 29 mV above the supply (first cut on the same load) to 11 to 18 mV. That remainder was first put down to the Miller overshoot of the switch's own inverters, which was the wrong cause.
