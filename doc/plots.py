@@ -26,6 +26,13 @@ def titled(text):
     return f"{text}\n{RUN}"
 
 
+def saved(figure, name):
+    """Lay out a finished figure, write it into doc/ and free it."""
+    figure.tight_layout()
+    figure.savefig(OUT / name)
+    plt.close(figure)
+
+
 def linearity_plot(spec, corner):
     """Model INL and DNL from the ramp at a corner, with the dc bench's transistor points."""
     run = spec / "model" / corner
@@ -58,9 +65,7 @@ def linearity_plot(spec, corner):
     bottom.set_xlabel("code")
     bottom.grid(alpha=0.3)
     figure.suptitle(titled(f"Linearity at {corner}: model (block runs, extracted array) and transistors"))
-    figure.tight_layout()
-    figure.savefig(OUT / "linearity.png")
-    plt.close(figure)
+    saved(figure, "linearity.png")
 
 
 def transfer_plot(spec, corner):
@@ -90,9 +95,7 @@ def transfer_plot(spec, corner):
         end.set_ylabel("code")
         end.grid(alpha=0.3)
     figure.suptitle(titled(f"Transfer at {corner}: model (block runs, extracted array) and transistors"))
-    figure.tight_layout()
-    figure.savefig(OUT / "transfer.png")
-    plt.close(figure)
+    saved(figure, "transfer.png")
 
 
 def model_figures(values_csv, row):
@@ -123,9 +126,7 @@ def sndr_plot(spec):
     axes.legend(loc="lower right")
     axes.grid(alpha=0.3)
     axes.set_title(titled("Model SNDR at -1 dBFS, 248.9 kHz: ten mismatch samples a corner"))
-    figure.tight_layout()
-    figure.savefig(OUT / "sndr.png")
-    plt.close(figure)
+    saved(figure, "sndr.png")
     return min(figures, key=lambda item: item[2])
 
 
@@ -144,9 +145,7 @@ def spectrum_plot(spec, worst):
     axes.set_ylim(-130, 5)
     axes.grid(alpha=0.3)
     axes.set_title(titled(f"Model output, {corner} sample {sample}: SNDR {sndr:.2f} dB, SFDR {sfdr:.1f} dB"))
-    figure.tight_layout()
-    figure.savefig(OUT / "spectrum.png")
-    plt.close(figure)
+    saved(figure, "spectrum.png")
 
 
 def wake_plot(spec, corner):
@@ -172,9 +171,7 @@ def wake_plot(spec, corner):
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.suptitle(titled(f"Wake-up on transistors at {corner}, blocks from schematics, extracted array"))
-    figure.tight_layout()
-    figure.savefig(OUT / "wake.png")
-    plt.close(figure)
+    saved(figure, "wake.png")
 
 
 def main():

@@ -134,7 +134,6 @@ def deck(title, header, netlist, root, body, control, logic="cosim", reltol="1e-
     """A converter deck around the core, with the controller as RTL, as cells, or (None) left to
     sources in the body."""
     controller = {"cosim": logic_block, "cells": cells_block}[logic](root) if logic else ""
-    solver = " klu"
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -142,7 +141,7 @@ def deck(title, header, netlist, root, body, control, logic="cosim", reltol="1e-
 {supplies_block()}
 {body}
 {controller}
-.options method=gear reltol={reltol}{solver}
+.options method=gear reltol={reltol} klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -166,6 +165,14 @@ def window_mask(windows):
     return " + ".join(f"(time ge {start:.3f}e-9)*(time lt {stop:.3f}e-9)" for start, stop in windows)
 
 
+def extreme_lines(node, mask, low, high):
+    """ngspice lines that name and echo the lowest and highest voltage of a node where the mask
+    vector is 1."""
+    return [f"let {low} = vecmin(v({node})*{mask} + 9*(1-{mask}))",
+            f"let {high} = vecmax(v({node})*{mask} - 9*(1-{mask}))",
+            f'echo "{low} = $&{low}"', f'echo "{high} = $&{high}"']
+
+
 def array_measures(count):
     """Extremes of every array node over the decisions and over the return to preset and the
     track that follows it, and the largest reference error just before a strobe, for a run of
@@ -181,12 +188,8 @@ def array_measures(count):
     for group, nodes in ARRAY_NODES.items():
         for index, node in enumerate(nodes):
             name = f"{group}{index}"
-            lines += [f"let {name}_lo = vecmin(v({node})*decide + 9*(1-decide))",
-                      f"let {name}_hi = vecmax(v({node})*decide - 9*(1-decide))",
-                      f"let {name}_plo = vecmin(v({node})*preset + 9*(1-preset))",
-                      f"let {name}_phi = vecmax(v({node})*preset - 9*(1-preset))",
-                      f'echo "{name}_lo = $&{name}_lo"', f'echo "{name}_hi = $&{name}_hi"',
-                      f'echo "{name}_plo = $&{name}_plo"', f'echo "{name}_phi = $&{name}_phi"']
+            lines += extreme_lines(node, "decide", f"{name}_lo", f"{name}_hi")
+            lines += extreme_lines(node, "preset", f"{name}_plo", f"{name}_phi")
     lines += ["let vref_drop = vecmax(abs(v(vref) - v(vref_board))*strobe)",
               'echo "vref_drop = $&vref_drop"']
     return "\n".join(lines)
@@ -198,9 +201,7 @@ def span_measures(name, start_ns, stop_ns):
     for group, nodes in ARRAY_NODES.items():
         for index, node in enumerate(nodes):
             label = f"{name}_{group}{index}"
-            lines += [f"let {label}_lo = vecmin(v({node})*{name} + 9*(1-{name}))",
-                      f"let {label}_hi = vecmax(v({node})*{name} - 9*(1-{name}))",
-                      f'echo "{label}_lo = $&{label}_lo"', f'echo "{label}_hi = $&{label}_hi"']
+            lines += extreme_lines(node, name, f"{label}_lo", f"{label}_hi")
     return "\n".join(lines)
 
 
@@ -267,12 +268,17 @@ def attenuation_deck(header, netlist, root):
         else:
             sources.append(f"v{name} {name} 0 {'{vdd}' if high else 0}")
     # Hold track low first, as reset does, so that the boost capacitors charge before the sample.
+    # The mid gates close with track.
+    in_track = (f"pwl(0 0 {TRACK_RISE_NS}n 0 {TRACK_RISE_NS + 0.1}n {{vdd}} "
+                f"{TRACK_FALL_NS}n {{vdd}} {TRACK_FALL_NS + 0.1}n 0)")
+    out_of_track = (f"pwl(0 {{vdd}} {TRACK_RISE_NS}n {{vdd}} {TRACK_RISE_NS + 0.1}n 0 "
+                    f"{TRACK_FALL_NS}n 0 {TRACK_FALL_NS + 0.1}n {{vdd}})")
     body = f"""* logic held at preset, track from {TRACK_RISE_NS} to {TRACK_FALL_NS} ns
 vpd_a pd_a 0 0
-vtrack track 0 pwl(0 0 {TRACK_RISE_NS}n 0 {TRACK_RISE_NS + 0.1}n {{vdd}} {TRACK_FALL_NS}n {{vdd}} {TRACK_FALL_NS + 0.1}n 0)
-vtrack_b track_b 0 pwl(0 {{vdd}} {TRACK_RISE_NS}n {{vdd}} {TRACK_RISE_NS + 0.1}n 0 {TRACK_FALL_NS}n 0 {TRACK_FALL_NS + 0.1}n {{vdd}})
-vmid_reset mid_reset 0 pwl(0 0 {TRACK_RISE_NS}n 0 {TRACK_RISE_NS + 0.1}n {{vdd}} {TRACK_FALL_NS}n {{vdd}} {TRACK_FALL_NS + 0.1}n 0)
-vmid_reset_b mid_reset_b 0 pwl(0 {{vdd}} {TRACK_RISE_NS}n {{vdd}} {TRACK_RISE_NS + 0.1}n 0 {TRACK_FALL_NS}n 0 {TRACK_FALL_NS + 0.1}n {{vdd}})
+vtrack track 0 {in_track}
+vtrack_b track_b 0 {out_of_track}
+vmid_reset mid_reset 0 {in_track}
+vmid_reset_b mid_reset_b 0 {out_of_track}
 vpreset preset 0 0
 vpreset_b preset_b 0 {{vdd}}
 vclk_cmp clk_cmp 0 0
