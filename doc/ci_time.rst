@@ -38,6 +38,8 @@ The run of record is ``.ci/run`` on a clean clone of commit 467a74a with an empt
 
 It used 4753 s of user and 106 s of system CPU, 4858 s or 81 CPU-minutes in all, where the run on commit 6b394cb the same day took 1467 s of wall time and 8905 s of CPU. On a 2-core machine the same work needs at least 41 minutes of wall time if both cores stay busy, and at most 81 if one core did all of it, inside CI's 120 minutes either way.
 
+The last clean-clone run, on commit 493aba7 (2026-12-22, ``time`` around ``.ci/run`` with an empty HOME), whose changes since 467a74a are documents and a refactor that writes the same decks, read the same value for every row in 735 s of wall time and 4611 s of user and 103 s of system CPU, 4714 s or 79 CPU-minutes.
+
 In the spec check the dc bench sets the wall time: its four corners ran from the start to 476 s, and the model, flow and block benches that follow them ended at 600 s. The power bench ran beside them from 115 to 576 s.
 
 Cost of one run of each bench
