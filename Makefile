@@ -96,7 +96,7 @@ converter: rtl synth layout
 
 # every block's shortest bench and the converter's codes, wake-up and DC transfer at the crossings
 CROSSINGS = ss_1v62_m40C_rclow,ff_1v62_125C,ff_1v98_m40C,ff_1v98_125C_rchigh
-CROSSING_BENCHES = bias preamp strongarm startup bootstrap weights bridge codes wake dc
+CROSSING_BENCHES = bias bias_pulse preamp strongarm startup bootstrap weights bridge codes wake pd_pulse dc
 
 crossings: rtl synth layout
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -29,20 +29,33 @@ xn_out2 ibias vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32
 * Power-down inverter
 xp_inv pdb pd avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_inv pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Slows pdb to edges of a few ns. The buffer's fast pd edges otherwise coupled through the
+* inverter and took pdb 0.25 V below vss and 0.14 V above avdd.
+xc_pdb pdb vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Power-down clamps on both gate lines
-xn_pd vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long, so that vbn falls over several ns and the units do not couple deg below vss
+xn_pd vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_pd vbp pdb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Holds vbn near vss while the kick drags vbp down through the units' overlap, at a release,
+* when nothing else holds vbn. Without it vbn went 0.09 V below vss.
+xc_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Start-up
-* The kick node is precharged to avdd during power-down and coupled up by the capacitor during a supply ramp.
-* Once the loop runs, the sense copy holds it at vss, so the kick device sits at zero gate voltage and draws only leakage.
-xp_pre kick pdb avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc_kick kick avdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* quarter unit
-xn_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* drags vbp low until the loop carries current
-xn_kick vbp kick kick_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Opens the kick path during power-down, when the kick node sits at avdd. Sized as the kick device.
-xn_kick_en kick_src pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A ratioed inverter on vbn. While the loop is off, the weak pull-up lifts the kick node and the
+* kick device drags vbp down, so the loop starts from whatever state a pd pulse or a supply ramp
+* left. Once the loop runs, the sense device holds the kick node near vss and the kick device is off.
+* 0.3 to 1 uA over the corners and crossings
+xp_pull kick vss avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sinks several times the pull-up's current at the running vbn, also at -40 C and 1.98 V
+xn_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* holds the kick node within a few mV of its rails against the edges of vbn
+xc_kick kick avdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* drags vbp low until the loop carries current, within 0.25 us of a release at every corner
+xn_kick vbp kick kick_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Opens the kick path during power-down, when the kick node sits at avdd. Minimum width, so that
+* little of the fall of pdb reaches kick_src.
+xn_kick_en kick_src pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Without it the enable's overlap coupled the fall of pdb 0.3 V below vss on this floating node.
+xc_kick_src kick_src vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends

@@ -139,7 +139,7 @@ These rules hold for every use of ``pd``:
 
 - ``pd`` may rise at any time. The frame in progress is aborted at the second clock edge after pd rises, and the bias, preamplifier and latch power down at that same edge. An aborted frame never strobes ``valid``, and a ``valid`` already high stays high for its whole cycle.
 - Keep ``clk`` running for at least seven cycles after ``pd`` rises. The analog power-down waits for the synchronised copy of ``pd``, and an aborted frame returns the DAC to mid-code on the clock, in the same five steps as at the end of a frame, before the controller parks. You may stop the clock after that, and the analog stays down. Parked, the sampling switches are open and the pre-track switches hold the top plates at the input.
-- Releasing ``pd`` starts the bias at once, whether the clock runs or not. The first frame starts at the second clock edge after release, tracks until about 0.875 us and delivers its code with ``valid`` at about 2.1 us.
+- Releasing ``pd`` starts the bias at once, whether the clock runs or not and however short the pd pulse was, down to a pulse of a few ns on the analog power-down. The bias is back at its current within 0.51 us of any release. The first frame starts at the second clock edge after release, tracks until about 0.875 us and delivers its code with ``valid`` at about 2.1 us.
 - In reset the controller's outputs are held, ``track`` is low and the DAC is parked at mid-code. The analog follows ``pd`` in reset, so hold ``pd`` high through reset to keep it down.
 - A reset returns the DAC to mid-code in one step, not in the five steps of a frame, which in the middle of a conversion can take the array's nodes past their rails for a moment. Raise ``pd`` at least seven clock cycles before you pull ``rst_n`` low, so that the controller parks the DAC first. A reset during a conversion has not been simulated on transistors.
 

@@ -10,10 +10,13 @@ Start-up read as 9 us
    The ammeter current of the startup bench alternated between 5.5 and 8.9 uA from one time step to the next, so the 2 % settling time read 9 us. The cause was trapezoidal ringing. The bias benches use ``method=gear``.
 
 Current spread over corners
-   The beta multiplier's current is set by the resistor and rises with temperature, so the tail copy runs from 3.46 uA (ss, -40 C) to 7.55 uA (ff, 125 C) against 5 uA at tt. Resistor corners alone give ±14 %. In the first cut, wider and more weakly inverted 8/4 units did not narrow the spread but slowed settling to 1.1 us at ss and -40 C. The spread is now wanted, because the preamp's loads are the same poly and the product of current and load sets its common mode and gain. The bias units are 16/1, close to weak inversion, and settle within 0.16 us at every corner (see Gain with the real bias).
+   The beta multiplier's current is set by the resistor and rises with temperature, so the tail copy runs from 3.46 uA (ss, -40 C) to 7.55 uA (ff, 125 C) against 5 uA at tt. Resistor corners alone give ±14 %. In the first cut, wider and more weakly inverted 8/4 units did not narrow the spread but slowed settling to 1.1 us at ss and -40 C. The spread is now wanted, because the preamp's loads are the same poly and the product of current and load sets its common mode and gain. The bias units are 16/1, close to weak inversion, and settle within 0.23 us at every corner (see Gain with the real bias).
 
-Kick capacitor
-   A 200 fF kick capacitor held the start-up on longer than needed. 100 fF starts the loop at every corner after pd release and after a 10 us supply ramp, the two cases that the start-up bench runs.
+Dead bias after a short pd pulse
+   A pd pulse of 3 to 6 ns left the bias at zero current at ss_1v62_m40C, and the converter strobed codes 7 to 87 LSB off for the whole run. Such a pulse reaches pd_a when pd falls just after pd_sync rises. The start-up acted only from a kick node precharged in power-down, and a pulse of 3 to 6 ns ended with that node at 0.22 to 0.50 V, below the kick device's threshold, while the pd clamp had pulled vbn low enough that the loop fell to zero current after the release. The start-up is now a ratioed inverter on vbn, a long pull-up against a sense device, so the kick node rises whenever the loop is off, whatever came before. It draws 0.30 to 0.83 uA at the four corners while the bias runs.
+
+Bias nodes past the rails at pd edges
+   The pulse bench showed pdb 0.25 V below vss, the node between the kick device and its enable 0.3 V below vss, and vbn 0.09 V below vss. The buffer's fast pd edges coupled through the power-down inverter, the enable's overlap coupled the fall of pdb onto a floating node, and the kick dragged vbp down through the units' overlap while nothing held vbn. MIM capacitors on pdb, that node and vbn, and a longer vbn clamp, keep every node within 0.06 V of its rails. With the vbn capacitor the slowest recovery, after a pulse of about 11 ns at ss_1v62_125C, is 0.51 us, against 0.39 us without it.
 
 Preamplifier and latch
 ----------------------

@@ -167,6 +167,11 @@ The architecture (mossplit ADC architecture) was reviewed against the requiremen
      - M1's sixfold figure came from the older model set.
      - M1 corrected above.
      - This table.
+   * - T10
+     - high
+     - A pd_a pulse of 3 to 6 ns left the bias at zero current, and no code in the 6.4 us after the release was right.
+     - Start-up made a ratioed inverter on vbn.
+     - ``bias_pd_pulse``, ``bias_pd_pulse_cold``, ``pd_pulse_wakeup``.
    * - U1
      - high
      - With the top node held, the LSB half's return alone still moves every node by about 0.5 V, and a mid gate strong enough to hold mid fails the bridge row. The pd abort and a reset returned the preset in one step.
