@@ -6,7 +6,7 @@ CI installs what it needs, runs the unit tests, builds the controller, the table
 Whole run
 ---------
 
-The run of record is ``.ci/run`` on a clean clone of commit 467a74a with an empty HOME, on 2026-12-22, on an otherwise idle 8-core machine (``/usr/bin/time -v``):
+The run of record is ``.ci/run`` on a clean clone of commit bf77a61 with an empty HOME, on 2026-12-23, on an otherwise idle 8-core machine (``/usr/bin/time -v``):
 
 .. list-table::
    :header-rows: 1
@@ -16,38 +16,36 @@ The run of record is ``.ci/run`` on a clean clone of commit 467a74a with an empt
      - Wall time
    * - install and lock
      - 0 s
-     - 1 s
+     - under 1 s
    * - tests (``make test``: the model's build and the unit tests)
-     - 1 s
-     - 20 s
+     - 0 s
+     - 21 s
    * - build (``make all``: controller, synthesis, model, logic benches, tables, DAC array)
      - 21 s
-     - 80 s
+     - 83 s
    * - signoff/adc.toml: spec check
-     - 101 s
-     - 601 s
+     - 104 s
+     - 691 s
    * - signoff/adc.toml: planted faults
-     - 702 s
+     - 795 s
      - 33 s
    * - signoff/cdac.toml
-     - 735 s
-     - 9 s
+     - 828 s
+     - 7 s
    * - whole run
      -
-     - 744 s (12.4 min)
+     - 835 s (13.9 min)
 
-It used 4753 s of user and 106 s of system CPU, 4858 s or 81 CPU-minutes in all, where the run on commit 6b394cb the same day took 1467 s of wall time and 8905 s of CPU. On a 2-core machine the same work needs at least 41 minutes of wall time if both cores stay busy, and at most 81 if one core did all of it, inside CI's 120 minutes either way.
+It used 5565 s of user and 121 s of system CPU, 5686 s or 95 CPU-minutes in all. The run on commit 467a74a, before the bias pulse bench and the converter's pd pulse bench, took 744 s of wall time and 4858 s or 81 CPU-minutes. On a 2-core machine the same work needs at least 48 minutes of wall time if both cores stay busy, and at most 95 if one core did all of it, inside CI's 120 minutes either way.
 
-The last clean-clone run, on commit 493aba7 (2026-12-22, ``time`` around ``.ci/run`` with an empty HOME), whose changes since 467a74a are documents and a refactor that writes the same decks, read the same value for every row in 735 s of wall time and 4611 s of user and 103 s of system CPU, 4714 s or 79 CPU-minutes.
-
-In the spec check the dc bench sets the wall time: its four corners ran from the start to 476 s, and the model, flow and block benches that follow them ended at 600 s. The power bench ran beside them from 115 to 576 s.
+In the spec check the dc bench sets the wall time, and the model, flow and block benches run beside and after it.
 
 Cost of one run of each bench
 -----------------------------
 
-The table gives the CPU time of the converter's command benches in that run, as each bench prints it (``cpu_s``), counting only the bench's own processes (ngspice, the compiled model, OpenROAD). signoff starts the benches of every corner at once, so the runs shared the cores for most of the spec check, and each reads slower than it would alone: the dc bench at tt_1v80_27C took 561 s of CPU for its 53 frames alone on the same machine (``signoff sim``, 2026-12-22), and 660 s in CI.
+The table gives the CPU time of the converter's command benches in that run, as each bench prints it (``cpu_s``), counting only the bench's own processes (ngspice, the compiled model, OpenROAD). signoff starts the benches of every corner at once, so the runs shared the cores for most of the spec check, and each reads slower than it would alone: the dc bench at tt_1v80_27C took 561 s of CPU for its 53 frames alone on the same machine (``signoff sim``, 2026-12-22), and 666 s in CI.
 
-The run of record (commit 467a74a) beside the run on commit 6b394cb, before the changes below:
+The run of record (commit bf77a61) beside the run on commit 467a74a:
 
 .. list-table::
    :header-rows: 1
@@ -58,51 +56,58 @@ The run of record (commit 467a74a) beside the run on commit 6b394cb, before the 
      - ss_1v62_125C
      - ff_1v98_125C
      - Sum
-     - Sum on 6b394cb
-   * - dc (53 frames a corner; 69 on 6b394cb)
-     - 660
-     - 675
-     - 622
-     - 640
+     - Sum on 467a74a
+   * - dc (53 frames a corner)
+     - 666
+     - 682
+     - 648
+     - 661
+     - 2657
      - 2597
-     - 4850
    * - wake
-     - 81
-     - 82
-     - 76
-     - 77
+     - 93
+     - 92
+     - 83
+     - 88
+     - 356
      - 317
-     - 705
+   * - pd_pulse (two runs of about 10 us a corner)
+     - 126
+     - 130
+     - 109
+     - 114
+     - 479
+     - not built
    * - pd
      -
      -
      -
+     - 150
+     - 150
      - 146
-     - 146
-     - 721
    * - power
+     - 301
+     -
+     -
+     -
+     - 301
      - 304
-     -
-     -
-     -
-     - 304
-     - 645
    * - model (the run without mismatch and ten samples)
-     - 179
-     - 203
-     - 168
-     - 156
+     - 180
+     - 190
+     - 162
+     - 170
+     - 701
      - 705
-     - about 900
    * - flow
+     - 97
+     -
+     -
+     -
+     - 97
      - 99
-     -
-     -
-     -
-     - 99
-     - 130
 
-The printed figures add up to 4172 s of the run's 4858 s of CPU; the rest is the build, the unit tests, the block benches, the planted faults and the array's sign-off.
+The printed figures add up to 4741 s of the run's 5686 s of CPU. The rest is the build, the unit tests, the block benches, among them the bias pulse bench (a deck, whose CPU signoff does not print; about 25 s a run by ``signoff sim`` on 2026-12-23, at ten corners and supply and temperature points), the planted faults and the array's sign-off.
 
 The logic bench and the reset test take under half a second each, and the block benches and the weights and offset benches under two minutes of CPU each, ten samples included.
 

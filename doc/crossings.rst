@@ -35,7 +35,7 @@ The corners of the sign-off hold each supply, temperature and passive corner tog
 Results
 -------
 
-The figures come from ``make crossings`` on 2026-12-22, on commit 446bf23, with every block from its schematic and the DAC array from its extracted layout. The make target took 11.4 minutes and 67 CPU-minutes on an otherwise idle 8-core machine. It ended with an error, because the two overstress rows of the bootstrap are missed at these corners as at the CI corners. Every other row that these benches print holds at every crossing, the rows on the return to preset and on the power-down extremes included.
+The figures come from ``make crossings`` on 2026-12-22, on commit 446bf23, with every block from its schematic and the DAC array from its extracted layout. The make target took 11.4 minutes and 67 CPU-minutes on an otherwise idle 8-core machine. It ended with an error, because the two overstress rows of the bootstrap are missed at these corners as at the CI corners. Every other row that these benches print holds at every crossing, the rows on the return to preset and on the power-down extremes included. The bias's start-up was changed afterwards, and on 2026-12-23 the benches that the bias bears on most, ``bias``, ``bias_pulse``, ``preamp``, ``startup`` and ``pd_pulse``, were run again at the four crossings on the changed circuit (``signoff sim`` with ``crossings/crossings.toml``, on the devices of commit bf77a61). Their rows above come from that run, and every row of theirs holds. The preamp's figures were the same as on 2026-12-22, since the bias runs at the same current. The other benches were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -48,10 +48,28 @@ The figures come from ``make crossings`` on 2026-12-22, on commit 446bf23, with 
      - ff_1v98_125C_rchigh
    * - bias
      - pd_ua
-     - 2.1e-5
-     - 0.0029
-     - 2.8e-5
-     - 0.0030
+     - 4.0e-5
+     - 0.0032
+     - 5.0e-5
+     - 0.0033
+   * - bias_pulse
+     - settle_us, slowest of 25 widths
+     - 0.344
+     - 0.380
+     - 0.197
+     - 0.283
+   * - bias_pulse
+     - settle_us at 1.62 V, -40 and 0 C, slowest
+     - 0.344
+     - 0.314
+     - 0.314
+     - 0.354
+   * - bias_pulse
+     - over_mv, under_mv
+     - 22.7, 46.9
+     - 29.1, 40.7
+     - 27.3, 54.1
+     - 33.1, 43.7
    * - preamp
      - gain
      - 4.43
@@ -90,16 +108,16 @@ The figures come from ``make crossings`` on 2026-12-22, on commit 446bf23, with 
      - 1.25
    * - startup
      - settle_us
-     - 0.110
-     - 0.122
-     - 0.097
-     - 0.118
+     - 0.172
+     - 0.173
+     - 0.155
+     - 0.174
    * - startup
      - settle_us, 10 samples, largest
-     - 0.120
-     - 0.126
-     - 0.106
-     - 0.123
+     - 0.184
+     - 0.180
+     - 0.166
+     - 0.183
    * - bootstrap
      - ron_max_ohm
      - 155
@@ -160,6 +178,12 @@ The figures come from ``make crossings`` on 2026-12-22, on commit 446bf23, with 
      - 2.064
      - 2.064
      - 2.064
+   * - pd_pulse
+     - first_valid_us
+     - 1.998
+     - 1.998
+     - 1.998
+     - 1.998
    * - wake
      - sleep_plate_min_v, sleep_plate_max_v
      - -0.037, 1.246

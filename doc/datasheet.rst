@@ -82,7 +82,7 @@ The transfer is offset binary. The top node's own capacitance (wiring, the switc
 End codes
 ~~~~~~~~~
 
-The comparator's offset shifts the whole transfer, and it is not calibrated. A part whose offset is larger than the margin between an end transition and ±1.2 V does not reach the last codes at that end inside the 2.4 Vpp input. The table gives the end transitions on transistors without mismatch (dc bench) and, over the ten mismatch samples of the model at each corner, the most codes that no input inside ±1.2 V reaches (``model.lost_codes``) and the range of the comparator offset. Both are from the CI run of 2026-12-22, commit 467a74a.
+The comparator's offset shifts the whole transfer, and it is not calibrated. A part whose offset is larger than the margin between an end transition and ±1.2 V does not reach the last codes at that end inside the 2.4 Vpp input. The table gives the end transitions on transistors without mismatch (dc bench) and, over the ten mismatch samples of the model at each corner, the most codes that no input inside ±1.2 V reaches (``model.lost_codes``) and the range of the comparator offset. Both are from the CI run of 2026-12-23, commit bf77a61.
 
 .. list-table::
    :header-rows: 1
@@ -99,36 +99,36 @@ The comparator's offset shifts the whole transfer, and it is not calibrated. A p
      - -1190.6
      - +1190.9
      - 9.4, 9.1
-     - -6.3 to +12.6
-     - 2 of 10
-     - 2
-     - -1196.8 to +1203.5
+     - -6.0 to +8.9
+     - 0 of 10
+     - 0
+     - -1196.4 to +1199.6
    * - ss_1v62_m40C
      - -1192.0
      - +1192.3
      - 8.0, 7.7
-     - -6.3 to +12.7
+     - -6.1 to +8.9
      - 2 of 10
-     - 2
-     - -1198.3 to +1204.8
+     - 1
+     - -1198.2 to +1200.9
    * - ss_1v62_125C
      - -1190.7
      - +1190.7
      - 9.3, 9.3
-     - -6.5 to +12.4
-     - 2 of 10
-     - 2
-     - -1197.1 to +1203.4
+     - -5.8 to +8.9
+     - 0 of 10
+     - 0
+     - -1196.4 to +1199.6
    * - ff_1v98_125C
      - -1187.0
      - +1187.3
      - 13.0, 12.7
-     - -6.0 to +12.6
+     - -6.1 to +9.4
      - 0 of 10
      - 0
-     - -1192.8 to +1200.1
+     - -1193.3 to +1196.6
 
-The offset bench's ten samples at ss_1v62_m40C have a standard deviation of 6.2 mV. With a normal offset of that sigma and the margins of 8.0 and 7.7 mV, about 21 % of parts lose at least one end code at ss_1v62_m40C, where the margin is smallest; two of the ten samples do. The last column is the input span that every sample needs to reach both code 0 and code 1023: the lowest first transition and the highest last transition over the samples, from the model's ramp in the same run. The transitions are found from the number of ramp points in each code, and the ramp carries the model's noise, so a code can first appear a little before its transition. A positive offset moves the transfer up: at tt_1v80_27C and the two ss corners the samples with the largest positive offsets lose their top codes (1022 and 1023, or 1023 alone), while at ff_1v98_125C the highest last transition lies 0.1 mV past +1200 mV and every sample still reaches code 1023 inside ±1.2 V. Every sample reaches codes 0 to 1021 at every corner.
+The offset bench's ten samples at ss_1v62_m40C have a standard deviation of 5.4 mV. With a normal offset of that sigma and the margins of 8.0 and 7.7 mV, about 15 % of parts lose at least one end code at ss_1v62_m40C, where the margin is smallest, and two of the ten samples do. The last column is the input span that every sample needs to reach both code 0 and code 1023: the lowest first transition and the highest last transition over the samples, from the model's ramp in the same run. The transitions are found from the number of ramp points in each code, and the ramp carries the model's noise, so a code can first appear a little before its transition. A positive offset moves the transfer up. At ss_1v62_m40C the two samples with the largest positive offsets (8.4 and 8.9 mV) lose code 1023, and at the other corners every sample reaches every code inside ±1.2 V. Every sample reaches codes 0 to 1022 at every corner.
 
 Feed vref as a board does: a 1.2 V source of about 1 ohm with 100 nF at the package pin. The converter benches add 0.2 ohm and 1 nH of bond wire and package, and the reference error just before a strobe stays under 0.03 LSB. The macro has no on-chip reference decoupling.
 
@@ -147,12 +147,12 @@ With the parameter ``DISCARD`` at 1, the first code after each wake-up is droppe
 
 .. image:: wake.png
 
-The plot is the wake bench on transistors at tt_1v80_27C (CI run of 2026-12-22, commit 467a74a). pd falls at 1 us, the bias line settles within 0.2 us, the first frame tracks from 1.19 us, and ``valid`` first rises at 3.06 us, 2.06 us after release. pd then rises in cycle 8 of a frame at 8.2 us, the frame is aborted into the return to mid-code, and the top plates follow the input through the pre-track switches until the second release at 11 us. From that pd to the first valid code after the release the plates stay within -0.059 to 1.257 V, the mid nodes within -0.010 to 1.212 V and the top nodes within 0.280 to 0.907 V at the four corners.
+The plot is the wake bench on transistors at tt_1v80_27C (CI run of 2026-12-23, commit bf77a61). pd falls at 1 us, the bias line settles within 0.2 us, the first frame tracks from 1.19 us, and ``valid`` first rises at 3.06 us, 2.06 us after release. pd then rises in cycle 8 of a frame at 8.2 us, the frame is aborted into the return to mid-code, and the top plates follow the input through the pre-track switches until the second release at 11 us. From that pd to the first valid code after the release the plates stay within -0.059 to 1.257 V, the mid nodes within -0.010 to 1.212 V and the top nodes within 0.280 to 0.907 V at the four corners.
 
 Results
 -------
 
-The figures are from CI's sign-off run on a clean clone (``.ci/run``, which runs ``signoff run signoff/adc.toml`` and ``signoff run signoff/cdac.toml``, 2026-12-22, commit 467a74a). Rows with mismatch give the worst of ten fixed-seed samples at each corner.
+The figures are from CI's sign-off run on a clean clone (``.ci/run``, which runs ``signoff run signoff/adc.toml`` and ``signoff run signoff/cdac.toml``, 2026-12-23, commit bf77a61). Rows with mismatch give the worst of ten fixed-seed samples at each corner.
 
 .. list-table:: Converter on transistors (blocks from their schematics, DAC array extracted, controller as RTL and, for power and power-down, as its kit cells)
    :header-rows: 1
@@ -187,21 +187,27 @@ The figures are from CI's sign-off run on a clean clone (``.ci/run``, which runs
      - 2.064
      - 2.064
      - 2.064
+   * - First valid code after pd is high for about one clock cycle, which reaches the bias as a pulse of 3.5 or 5.5 ns, pd_pulse.first_valid_us (own row)
+     - at most 5 us
+     - 1.998
+     - 1.998
+     - 1.998
+     - 1.998
    * - Power-down current of the analog blocks, pd.analog_ua
      - at most 2 uA
      -
      -
      -
-     - 0.0067
+     - 0.0070
    * - Controller and interface current in power-down, pd.logic_ua (synthesized kit cells on transistors)
      - reported
      -
      -
      -
      - 0.24
-   * - Power at 500 kS/s, power.total_uw, two frames after a warm-up frame (avdd 28.9, dvdd 11.0, vref 19.9 uW)
+   * - Power at 500 kS/s, power.total_uw, two frames after a warm-up frame (avdd 29.9, dvdd 11.0, vref 19.9 uW)
      - at most 180 uW
-     - 59.8
+     - 60.8
      -
      -
      -
@@ -225,10 +231,28 @@ The figures are from CI's sign-off run on a clean clone (``.ci/run``, which runs
      - 0.114
    * - Bias settling, startup.settle_us (schematic)
      - at most 1 us
-     - 0.107
-     - 0.148
-     - 0.128
-     - 0.098
+     - 0.166
+     - 0.222
+     - 0.209
+     - 0.134
+   * - Bias back within 2 % after a pd pulse, slowest of 25 widths from 1 to 512 ns, bias_pulse.settle_us (schematic, own row)
+     - at most 1 us
+     - 0.287
+     - 0.416
+     - 0.509
+     - 0.223
+   * - The same at 1.62 V, -40 and 0 C, the slower of the two (own row, not run at ss_1v62_125C, whose process is that of ss_1v62_m40C)
+     - at most 1 us
+     - 0.357
+     - 0.423
+     -
+     - 0.269
+   * - Bias nodes and output line above avdd and below vss over a release and the pulses, bias_pulse.over_mv and bias_pulse.under_mv (schematic, own rows)
+     - at most 100 mV each
+     - 28.4, 46.7
+     - 22.5, 41.2
+     - 26.9, 34.8
+     - 33.5, 51.8
 
 ``dc.inl_lsb`` is a whole number: the largest distance, in codes, between the code of an input 3/8 LSB either side of a code centre on the endpoint line and that code, over 15 codes. A figure of 1 means a deviation of at least 1/8 and less than 9/8 LSB somewhere. The model gives the fractional INL below. ``dc.model_error_lsb`` compares 46 inputs at each corner, among them the end searches, whose inputs sit within 1/8 LSB of a transition; the model and the transistors differ by one code at 3 of them at tt_1v80_27C, 1 at ss_1v62_125C and 1 at ff_1v98_125C, and at none at ss_1v62_m40C.
 
@@ -309,10 +333,10 @@ The plates go past the rails, by up to 0.28 V below vss and 0.31 V above vref, o
      - ff_1v98_125C
    * - SNDR at -1 dBFS, 248.9 kHz, model.sndr_db (worst sample)
      - at least 57 dB
-     - 60.40
-     - 60.52
-     - 60.24
-     - 60.06
+     - 60.32
+     - 60.50
+     - 60.28
+     - 60.09
    * - SNDR of the run without mismatch, model.sndr_db (own row)
      - at least 57 dB
      - 60.51
@@ -321,10 +345,10 @@ The plates go past the rails, by up to 0.28 V below vss and 0.31 V above vref, o
      - 60.16
    * - Endpoint INL, untrimmed, model.inl_lsb (worst sample)
      - at most 1 LSB
-     - 0.344
-     - 0.252
-     - 0.301
-     - 0.309
+     - 0.323
+     - 0.237
+     - 0.305
+     - 0.313
    * - SFDR, model.sfdr_db (run without mismatch, stretch row)
      - at least 72 dB
      - 80.2
@@ -458,7 +482,7 @@ The logic bench checks 100 DC codes, the frame timing of every frame, the bits, 
    * - Comparator offset, offset.offset_abs_mv, ten samples
      - at most 5 mV
      -
-     - 12.72 (unmet)
+     - 8.88 (unmet)
      -
      -
    * - Switch on-resistance, bootstrap.ron_max_ohm (schematic switch, extracted array as its load)
@@ -480,67 +504,12 @@ The logic bench checks 100 DC codes, the frame timing of every frame, the bits, 
      - 6.39 (unmet)
      - 6.35 (unmet)
 
-   * - Figure
-     - Limit
-     - tt_1v80_27C
-     - ss_1v62_m40C
-     - ss_1v62_125C
-     - ff_1v98_125C
-   * - Preamplifier gain, preamp.gain
-     - 4 to 6
-     - 4.97
-     - 4.51
-     - 5.32
-     - 4.74
-   * - Preamplifier bandwidth, preamp.f3db_mhz
-     - at least 20 MHz
-     - 33.8
-     - 30.8
-     - 29.2
-     - 41.4
-   * - Preamplifier input charge, preamp.qin_ff
-     - at most 25 fF
-     - 16.5
-     - 7.4
-     - 21.9
-     - 23.4
-   * - Latch delay, strongarm.delay_ns
-     - at most 30 ns
-     - 1.86
-     - 4.19
-     - 2.94
-     - 1.10
-   * - Comparator offset, offset.offset_abs_mv, ten samples
-     - at most 5 mV
-     -
-     - 12.72 (unmet)
-     -
-     -
-   * - Switch on-resistance, bootstrap.ron_max_ohm
-     - at most 300 ohm
-     - 147
-     - 148
-     - 240
-     - 158
-   * - Bow of the switch's opening instant, bootstrap.open_bow_ns
-     - at most 0.7 ns
-     - 0.27
-     - 0.42
-     - 0.48
-     - 0.22
-   * - Largest voltage across a switch device above the supply, -bootstrap.stress_margin_mv
-     - at most 0 mV
-     - 15.4 (unmet)
-     - 14.4 (unmet)
-     - 11.3 (unmet)
-     - 13.6 (unmet)
-
 The switch's turn-on, pedestal, droop, first-sample, recharge and hold-current rows hold at every corner too, and the README's results table gives each of their figures.
 
 Sine on transistors
 -------------------
 
-``make sine`` converts a coherent sine of 64 samples at 242.19 kHz (31 cycles) and -1 dBFS on the whole converter at tt_1v80_27C, in four runs of 16 samples, each after a warm-up frame, and runs the model, fed by its own block runs and without noise, on the same sine at the same sampling phases. In the run of 2026-12-22, on the sources of commit 467a74a (1006 s of CPU), the codes of the two differed by at most 2.
+``make sine`` converts a coherent sine of 64 samples at 242.19 kHz (31 cycles) and -1 dBFS on the whole converter at tt_1v80_27C, in four runs of 16 samples, each after a warm-up frame, and runs the model, fed by its own block runs and without noise, on the same sine at the same sampling phases. In the run of 2026-12-22, on the sources of commit 467a74a (1006 s of CPU), the codes of the two differed by at most 2. The sine has not been run again since the bias's start-up changed, which leaves the bias's running current as it was.
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +529,7 @@ A 64-point record puts the whole quantisation noise in 32 bins, so its SFDR read
 Limitations
 -----------
 
-The comparator's input-referred offset has a sigma of about 6 mV, from the threshold mismatch of the preamplifier's input pair, and reaches 12.7 mV in ten samples. The end transitions sit only 7.7 to 13.0 mV inside ±1.2 V, so a part with a large offset does not reach the last codes at one end inside the 2.4 Vpp input: two codes in the worst of the model's ten samples at each corner but ff_1v98_125C (see End codes). The pair cannot be made larger, because its gate charge sits on the DAC's top node.
+The comparator's input-referred offset has a sigma of about 5 to 6 mV, from the threshold mismatch of the preamplifier's input pair. It reaches 8.9 mV in the ten samples of the offset bench, and 12.7 mV in the ten samples that the same bench drew before the bias gained its present start-up devices, with the preamplifier and latch unchanged. The end transitions sit only 7.7 to 13.0 mV inside ±1.2 V, so a part with a large offset does not reach the last codes at one end inside the 2.4 Vpp input, code 1023 in two of the model's ten samples at ss_1v62_m40C (see End codes). The pair cannot be made larger, because its gate charge sits on the DAC's top node.
 
 The sampling switch puts 4.4 to 9.7 mV more than the supply across some of its logic devices for about a nanosecond after a track edge, at every corner and crossing (bootstrap bench, schematic switch on the extracted array). Each is a logic node held at a rail through one transistor while a gate edge beside it couples charge past that rail.
 

@@ -31,7 +31,7 @@ Supply sensitivity of the tail copy
    The tail copy moves 21 to 37 %/V with avdd, because the weak-inversion nfet_01v8 units have an Early voltage near 6 V at both L = 1 and L = 2. A cascode on the copy and the degenerated branch would remove it. The preamp's gain budget carries it for now.
 
 Comparator offset
-   The kit gives pfet_01v8_lvt a threshold matching constant of 10.9 mV·um, so the 6.4 um² pair that 25 fF of input charge allows has an offset sigma of about 6 mV. Ten samples at ss_1v62_m40C reach 12.72 mV, against the 5 mV row and the 7.5 to 12.6 mV by which the end transitions sit inside ±1.2 V. Three pairs were run: the lvt pair (6.2 mV sigma), a pfet_01v8 pair inside the charge budget (the tail drops out at ss_1v62_m40C, gain 0.40 and tail margin -55 mV), and an lvt pair of 17/1.5, four times the area (6.75 mV largest of ten samples, 3.1 mV sigma, but 28 to 93 fF of input charge). An nfet pair would have about 1.9 mV sigma by the kit's matching constant, but no tail headroom at a 0.6 V common mode. Offset storage on the preamp's output, or an over-range of the array of about 1.7 %, is needed, which changes the architecture. The offset bench now ramps 2 mV a cycle before its fine ramp of 0.17 mV, so that the model bench, which runs the same deck at every corner and sample, stays near 20 s of CPU.
+   The kit gives pfet_01v8_lvt a threshold matching constant of 10.9 mV·um, so the 6.4 um² pair that 25 fF of input charge allows has an offset sigma of about 6 mV. Ten samples at ss_1v62_m40C reached 12.72 mV, and 8.88 mV in the draw since the bias gained its present start-up devices, against the 5 mV row and the 7.5 to 12.6 mV by which the end transitions sit inside ±1.2 V. Three pairs were run: the lvt pair (6.2 mV sigma), a pfet_01v8 pair inside the charge budget (the tail drops out at ss_1v62_m40C, gain 0.40 and tail margin -55 mV), and an lvt pair of 17/1.5, four times the area (6.75 mV largest of ten samples, 3.1 mV sigma, but 28 to 93 fF of input charge). An nfet pair would have about 1.9 mV sigma by the kit's matching constant, but no tail headroom at a 0.6 V common mode. Offset storage on the preamp's output, or an over-range of the array of about 1.7 %, is needed, which changes the architecture. The offset bench now ramps 2 mV a cycle before its fine ramp of 0.17 mV, so that the model bench, which runs the same deck at every corner and sample, stays near 20 s of CPU.
 
 Latch decisions after a step
    At the default reltol the latch took a 5 mV input the wrong way for nine cycles after a step, which looked like 2.5 mV of hysteresis in the offset bench. The offset bench runs at reltol 1e-6, like the strongarm bench.

@@ -18,7 +18,7 @@ The converter samples on the top plates of two split-capacitor DACs, each two 5-
 
 ## Results
 
-Figures from CI's sign-off run on a clean clone (`.ci/run`, which runs `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml`, 2026-12-22, commit 467a74a). signoff/adc.toml ends SIGNOFF OPEN with the rows of signoff/pending, and signoff/cdac.toml ends SIGNOFF PASS. Every block is simulated from its schematic except the DAC array, which every converter bench, the noise bench, the array benches and the bootstrap bench's load take from its extracted layout. Rows marked (own) are the project's own, from the design review; the others are the specification's. Rows with mismatch give the worst of their ten fixed-seed samples.
+Figures from CI's sign-off run on a clean clone (`.ci/run`, which runs `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml`, 2026-12-23, commit bf77a61). signoff/adc.toml ends SIGNOFF OPEN with the rows of signoff/pending, and signoff/cdac.toml ends SIGNOFF PASS. Every block is simulated from its schematic except the DAC array, which every converter bench, the noise bench, the array benches and the bootstrap bench's load take from its extracted layout. Rows marked (own) are the project's own, from the design review; the others are the specification's. Rows with mismatch give the worst of their ten fixed-seed samples.
 
 | Row | Figure | Limit | Netlist | tt_1v80_27C | ss_1v62_m40C | ss_1v62_125C | ff_1v98_125C |
 |---|---|---|---|---|---|---|---|
@@ -36,16 +36,17 @@ Figures from CI's sign-off run on a clean clone (`.ci/run`, which runs `signoff 
 | sleep_plate_low, sleep_plate_high (own) | wake.sleep_plate_min_v, wake.sleep_plate_max_v, from pd in a frame to the first valid code after release | -0.1 to 1.3 V | blocks, extracted array | -0.049, 1.247 | -0.039, 1.256 | -0.042, 1.257 | -0.059, 1.257 |
 | sleep_top_low, sleep_top_high (own) | wake.sleep_top_min_v, wake.sleep_top_max_v, same span | -0.1 to 1.72 V | blocks, extracted array | 0.286, 0.896 | 0.294, 0.892 | 0.289, 0.907 | 0.280, 0.900 |
 | sleep_mid_low, sleep_mid_high (own) | wake.sleep_mid_min_v, wake.sleep_mid_max_v, same span | -0.1 to 1.3 V | blocks, extracted array | -0.009, 1.210 | -0.009, 1.208 | -0.009, 1.211 | -0.010, 1.212 |
-| pd_current | pd.analog_ua | at most 2 uA | blocks, extracted array |  |  |  | 0.0067 |
+| pd_pulse_wakeup (own) | pd_pulse.first_valid_us, pd high for about one clock cycle, pd_a pulses of 3.5 and 5.5 ns | at most 5 us | blocks, extracted array | 1.998 | 1.998 | 1.998 | 1.998 |
+| pd_current | pd.analog_ua | at most 2 uA | blocks, extracted array |  |  |  | 0.0070 |
 |  | pd.logic_ua (controller and interface cells, on transistors) | reported | kit cells |  |  |  | 0.24 |
-| power | power.total_uw, two frames after a warm-up frame | at most 180 uW | blocks, extracted array, kit cells | 59.8 |  |  |  |
+| power | power.total_uw, two frames after a warm-up frame | at most 180 uW | blocks, extracted array, kit cells | 60.8 |  |  |  |
 | noise | noise.input_lsb (estimate: .noise of preamp and latch, plus kT/C of the extracted array) | at most 0.3 LSB | schematic comparator, extracted array | 0.098 | 0.083 | 0.111 | 0.123 |
 | model_agreement | dc.model_error_lsb: largest code difference between the model and the transistors on the dc bench's 46 inputs | at most 1 LSB | model and transistors | 1 | 0 | 1 | 1 |
-| model_sndr | model.sndr_db at -1 dBFS, 248.9 kHz, 4096 points, 10 samples | at least 57 dB | model (block runs, extracted array) | 60.40 | 60.52 | 60.24 | 60.06 |
+| model_sndr | model.sndr_db at -1 dBFS, 248.9 kHz, 4096 points, 10 samples | at least 57 dB | model (block runs, extracted array) | 60.32 | 60.50 | 60.28 | 60.09 |
 | model_nominal_sndr (own) | model.sndr_db, the run without mismatch | at least 57 dB | model (block runs, extracted array) | 60.51 | 60.64 | 60.33 | 60.16 |
-| model_inl | model.inl_lsb, endpoint, untrimmed, 10 samples | at most 1 LSB | model (block runs, extracted array) | 0.344 | 0.252 | 0.301 | 0.309 |
+| model_inl | model.inl_lsb, endpoint, untrimmed, 10 samples | at most 1 LSB | model (block runs, extracted array) | 0.323 | 0.237 | 0.305 | 0.313 |
 | model_sfdr (stretch) | model.sfdr_db | at least 72 dB | model (block runs, extracted array) | 80.2 | 80.7 | 79.6 | 76.5 |
-|  | model.lost_codes, codes that no input inside +-1.2 V reaches, 10 samples | reported | model (block runs, extracted array) | 2 | 2 | 2 | 0 |
+|  | model.lost_codes, codes that no input inside +-1.2 V reaches, 10 samples | reported | model (block runs, extracted array) | 0 | 1 | 0 | 0 |
 | logic_bench | logic.failures (11013 checks around the model) | 0 | RTL in Icarus | 0 |  |  |  |
 | logic_reset | reset.unknown_outputs (9079 samples) | 0 | RTL in Icarus | 0 |  |  |  |
 | logic_setup_slack | flow.setup_slack_ns, ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5 % derate | at least 0 | routed controller | 0.636 |  |  |  |
@@ -53,16 +54,19 @@ Figures from CI's sign-off run on a clean clone (`.ci/run`, which runs `signoff 
 | logic_route_violations | flow.route_violations | 0 | routed controller | 0 |  |  |  |
 |  | flow.leakage_ff_100c_1v95_ua, labelled with the Liberty's corner, since the kit has none above 100 C | reported | routed controller | 1.66 |  |  |  |
 | bridge_parasitic | bridge.parasitic_units | at most 0.4 | extracted array | 0.100 | 0.088 | 0.087 | 0.114 |
-| bias_startup | startup.settle_us | at most 1 us | schematic | 0.107 | 0.148 | 0.128 | 0.098 |
-| bias_startup_mismatch (own) | startup.settle_us, 10 samples | at most 1 us | schematic |  | 0.156 |  |  |
-| bias_pd_current (own) | bias.pd_ua | at most 0.1 uA | schematic |  |  |  | 0.0030 |
+| bias_startup | startup.settle_us | at most 1 us | schematic | 0.166 | 0.222 | 0.209 | 0.134 |
+| bias_startup_mismatch (own) | startup.settle_us, 10 samples | at most 1 us | schematic |  | 0.238 |  |  |
+| bias_pd_current (own) | bias.pd_ua | at most 0.1 uA | schematic |  |  |  | 0.0033 |
+| bias_pd_pulse (own) | bias_pulse.settle_us, slowest of 25 pd pulses of 1 to 512 ns | at most 1 us | schematic | 0.287 | 0.416 | 0.509 | 0.223 |
+| bias_pd_pulse_cold (own) | bias_pulse.settle_us at 1.62 V, -40 and 0 C, the slower | at most 1 us | schematic | 0.357 | 0.423 |  | 0.269 |
+| bias_node_high, bias_node_low (own) | bias_pulse.over_mv, bias_pulse.under_mv: bias nodes past avdd and vss | at most 100 mV each | schematic | 28.4, 46.7 | 22.5, 41.2 | 26.9, 34.8 | 33.5, 51.8 |
 | preamp_gain (own) | preamp.gain | 4 to 6 | schematic | 4.97 | 4.51 | 5.32 | 4.74 |
 | preamp_bandwidth (own) | preamp.f3db_mhz | at least 20 MHz | schematic | 33.8 | 30.8 | 29.2 | 41.4 |
 | preamp_input_charge (own) | preamp.qin_ff | at most 25 fF | schematic | 16.5 | 7.4 | 21.9 | 23.4 |
 | preamp_tail_margin (own) | preamp.tail_margin_mv | at least 50 mV | schematic |  | 236 |  |  |
 | strongarm_errors (own) | strongarm.errors | 0 | schematic | 0 | 0 | 0 | 0 |
 | strongarm_delay (own) | strongarm.delay_ns | at most 30 ns | schematic | 1.85 | 4.19 | 2.94 | 1.09 |
-| comparator_offset (own) | offset.offset_abs_mv, 10 samples | at most 5 mV | schematic |  | **12.72, unmet** |  |  |
+| comparator_offset (own) | offset.offset_abs_mv, 10 samples | at most 5 mV | schematic |  | **8.88, unmet** |  |  |
 | cdac_inl, cdac_dnl (own) | weights.inl_lsb, weights.dnl_lsb, 10 samples | at most 0.3, 0.45 LSB | extracted array | 0.086, 0.119 |  |  |  |
 | bootstrap_stress (own) | bootstrap.stress_v | at most 1.98 V | schematic switch, extracted array | 1.809 | 1.628 | 1.626 | **1.986, unmet** |
 | bootstrap_stress_margin (own) | bootstrap.stress_margin_mv | at least 0 | schematic switch, extracted array | **-8.54, unmet** | **-8.39, unmet** | **-6.39, unmet** | **-6.35, unmet** |
@@ -95,7 +99,7 @@ make converter
 make test
 ```
 
-`make signoff` runs the whole sign-off of the converter, `make crossings` the crossings, `make sine` a coherent sine on the whole converter beside the model, `make flow` the controller's flow by hand, `make layout-picture` the array's picture, and `.ci/run` is what CI runs (12.4 minutes on an idle 8-core machine, doc/ci_time.rst).
+`make signoff` runs the whole sign-off of the converter, `make crossings` the crossings, `make sine` a coherent sine on the whole converter beside the model, `make flow` the controller's flow by hand, `make layout-picture` the array's picture, and `.ci/run` is what CI runs (13.9 minutes on an idle 8-core machine, doc/ci_time.rst).
 
 ## Layout of the project
 
