@@ -59,6 +59,7 @@ foreach width $widths
   end
 end
 tran 1n 5.1u 0 2n
+let run_end = vecmax(time)
 
 * Take each case's running current just before its pulse, and the last sample outside 2 % of it
 * after the pulse ends. A bias still outside at the end of the run, or outside the startup bench's
@@ -75,7 +76,7 @@ foreach width $widths
   if settle lt 0
     let settle = 0
   end
-  if last ge 5.099e-6
+  if last ge run_end
     let settle = 3
   end
   if (running lt 2.5e-6) or (running gt 10e-6)

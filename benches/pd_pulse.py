@@ -1,7 +1,7 @@
 """Wake-up after a pd pulse of about one clock cycle on transistors"""
 
 import sys
-import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT))
 from mossplit import converter, frames  # noqa: E402
 
 INPUT_V = 0.5
-LIMIT_US = 5.0
 
 # pd rises 20 ns before the clock edge of cycle 8 of the second frame and falls a few ns after
 # the next edge, at which pd_sync rises, so that pd_a reaches the bias as a pulse of that length
@@ -34,7 +33,7 @@ def pulse_deck(env, delay_ns):
     body = (converter.clock_source()
             + converter.pd_source([(0, 0), (rise, 0), (rise + 0.1, 1), (release, 1), (release + 0.1, 0)])
             + converter.inputs_block([INPUT_V], 0.6))
-    control = f"""save {' '.join(converter.CODE_OUTPUTS)} pd_a xcore.ibias
+    control = f"""save {' '.join(converter.CODE_OUTPUTS)} pd_a
 tran 1n {stop:.1f}n 0 {converter.MAX_STEP_NS:.0f}n
 meas tran pd_a_width trig v(pd_a) val={env['vdd'] / 2:.3f} rise=1 targ v(pd_a) val={env['vdd'] / 2:.3f} fall=1
 wrdata codes.txt {' '.join(converter.CODE_OUTPUTS)}"""
@@ -60,28 +59,18 @@ def first_good_us(times, codes, reference, release, corner):
 def main():
     env = converter.signoff_environment("pd_pulse")
     runner = converter.Runner(env["dir"], env["header"], env["netlist"], ROOT, env["vdd"], env["vref"])
-    results = {}
-    failures = []
 
     # one run a release, in parallel
     def run(delay_ns):
-        try:
-            folder, log = runner.run(f"release{delay_ns:.1f}", pulse_deck(env, delay_ns))
-            width = converter.measures(log, ["pd_a_width"])["pd_a_width"] * 1e9
-            table = frames.read_table(folder / "codes.txt")
-            times = frames.strobes(table["time"], table["valid"], env["vdd"] / 2)
-            codes = frames.codes_at_strobes(table, env["vdd"] / 2, converter.CLOCK_NS * 1e-9 / 2)
-            results[delay_ns] = (width, times, codes)
-        except (RuntimeError, ValueError) as error:
-            failures.append(f"release {delay_ns} ns: {error}")
+        folder, log = runner.run(f"release{delay_ns:.1f}", pulse_deck(env, delay_ns))
+        width = converter.measures(log, ["pd_a_width"])["pd_a_width"] * 1e9
+        table = frames.read_table(folder / "codes.txt")
+        times = frames.strobes(table["time"], table["valid"], env["vdd"] / 2)
+        codes = frames.codes_at_strobes(table, env["vdd"] / 2, converter.CLOCK_NS * 1e-9 / 2)
+        return width, times, codes
 
-    threads = [threading.Thread(target=run, args=(delay,)) for delay in RELEASES_NS]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if failures:
-        raise SystemExit("pd_pulse: " + "; ".join(failures))
+    with ThreadPoolExecutor(max_workers=len(RELEASES_NS)) as pool:
+        results = dict(zip(RELEASES_NS, pool.map(run, RELEASES_NS)))
 
     # take the code before the pulse as the reference, and time the first good code after it
     worst = 0.0

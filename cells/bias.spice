@@ -45,7 +45,7 @@ xc_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * A ratioed inverter on vbn. While the loop is off, the weak pull-up lifts the kick node and the
 * kick device drags vbp down, so the loop starts from whatever state a pd pulse or a supply ramp
 * left. Once the loop runs, the sense device holds the kick node near vss and the kick device is off.
-* 0.3 to 1 uA over the corners and crossings
+* 0.30 to 0.83 uA at the four corners, the rise of the bias bench's awake current
 xp_pull kick vss avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sinks several times the pull-up's current at the running vbn, also at -40 C and 1.98 V
 xn_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
