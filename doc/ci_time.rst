@@ -38,6 +38,8 @@ The run of record is ``.ci/run`` on a clean clone of commit bf77a61 with an empt
 
 It used 5565 s of user and 121 s of system CPU, 5686 s or 95 CPU-minutes in all. The run on commit 467a74a, before the bias pulse bench and the converter's pd pulse bench, took 744 s of wall time and 4858 s or 81 CPU-minutes. On a 2-core machine the same work needs at least 48 minutes of wall time if both cores stay busy, and at most 95 if one core did all of it, inside CI's 120 minutes either way.
 
+The last clean-clone run, on commit 2fc9e97 (2026-12-23, ``time`` around ``.ci/run`` with an empty HOME), whose changes since bf77a61 are documents and a tidier pd_pulse and bias_pulse that print the same figures, read the same value for every row in 769 s of wall time and 5000 s of user and 110 s of system CPU, 5110 s or 85 CPU-minutes. On a 2-core machine that is at least 43 and at most 85 minutes.
+
 In the spec check the dc bench sets the wall time, and the model, flow and block benches run beside and after it.
 
 Cost of one run of each bench
